@@ -62,8 +62,16 @@ foreach load 1u 3u 10u 30u 60u
   let phase_deg = cph(loopgain)*180/pi
 
   * margin at the first and the last unity-gain crossing
+  * A failed measure keeps its old value, so each starts from a value that no crossing gives,
+  * and a load without a crossing ends the run.
+  let fc_first = -1
+  let fc_last = -1
   meas ac fc_first when gain_db=0 fall=1
   meas ac fc_last when gain_db=0 fall=last
+  if fc_first < 0 or fc_last < 0
+    echo "no unity-gain crossing at $load"
+    quit 1
+  end
   meas ac ph_first find phase_deg at=fc_first
   meas ac ph_last find phase_deg at=fc_last
   let pm_deg = 180 + ph_first
@@ -71,7 +79,7 @@ foreach load 1u 3u 10u 30u 60u
     let pm_deg = 180 + ph_last
   end
   echo "load $load"
-  print pm_deg
+  print fc_first pm_deg
 end
 .endc
 .end

@@ -40,5 +40,13 @@ let rejection = -vdb(vout)
 meas ac psrr_db find rejection at=1meg
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_10k_db find rejection at=10k
+
+* pass gate's error against VIN at 1 MHz, split into V2 against VIN and V1 against V2
+let err_v2 = mag(v(vin) - v(xdut.v2))/mag(v(vin))*100
+let err_v1 = mag(v(xdut.v2) - v(xdut.xcore.v1))/mag(v(vin))*100
+let err_gate = mag(v(vin) - v(xdut.xcore.v1))/mag(v(vin))*100
+meas ac gate_err_v2_pct find err_v2 at=1meg
+meas ac gate_err_v1_pct find err_v1 at=1meg
+meas ac gate_err_pct find err_gate at=1meg
 .endc
 .end
