@@ -125,3 +125,177 @@ Second review of the plan (cases 1 to 4)
        extracted core inside skoldo, at the same limits and corners
      - not built yet
      - listed in signoff/pending (core_layout, core_analog_configuration)
+
+Review of the first circuit (L1 to L7) and of its repairs (K1 to K5)
+--------------------------------------------------------------------
+
+The landed first circuit was read cell by cell and run at tt, ss_cold and ff_hot, one change at a
+time, to find what moves each missed figure; the repairs were then checked against each other. All
+of their figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - L1
+     - Under mismatch 4 of 30 samples at tt rail at VIN and the rest spread with a 256 mV sigma: the
+       branch's weak-inversion units mismatch by about 3%, 19 nA against a 20 nA tail.
+     - blocks function under mismatch
+     - strong-inversion source, sink and 1:4 replica, sized with the matching budget of the
+       revised plan and drawn common-centroid
+     - own row function_mismatch (30 samples at tt within 1.164 to 1.236 V); offset_sigma (stretch)
+     - pending
+   * - L2
+     - Supply rejection 13.6 to 19.1 dB: V2's error against VIN is 12 to 23% and V1's against V2
+       5 to 8%; at ss_cold V2 sits on the cascoded amplifier's output floor.
+     - blocks psrr
+     - HV pair without cascodes (floor near 0.2 V), a smaller follower and pass device, and the
+       gate-error budget of the revised plan
+     - psrr bench, with both errors printed; the extracted core
+     - pending
+   * - L3
+     - Droop 187 to 217 mV: V2 must fall about 0.14 V and moves by Cc over C2 plus its own
+       capacitance (0.64).
+     - blocks droop
+     - Cc over C2 of 1.2 with V2's own capacitance held to 50 fF, budgeted with the inner loop
+     - droop bench (droop, droop_stretch)
+     - pending
+   * - L4
+     - The start-up peak (1.34 V) and the release overshoot (1.36 V) exceed 1.32 V, the top of the
+       range at which 1.2 V standard cells are characterised.
+     - risk to the load
+     - both printed and held as own rows
+     - own rows startup_peak (at most 1.32 V) and release_overshoot (at most 120 mV)
+     - pending
+   * - L5
+     - The DC operating point fails at ss, 0 C, 1.5 V without the 100 Gohm shunts, and a second
+       solution has the pass device off.
+     - risk to users
+     - the datasheet says how to start the macro in simulation; the AC benches keep their guards
+     - datasheet; psrr and loop benches' guards
+     - guards kept; datasheet not written yet
+   * - L6
+     - The loop bench kept the previous load's margin where a measure failed.
+     - hides a failure
+     - each measure starts from a value that no crossing gives, and a load without a crossing ends
+       the run with an error
+     - loop bench
+     - fixed
+   * - L7
+     - The bias core's start-up leak used l=100u, outside the kit's fitted length range.
+     - latent start-up failure
+     - a leak of devices within the fitted range
+     - startup bench (startup, bias_start)
+     - pending
+   * - K1
+     - Current and matching compete: a 1:1 replica costs 0.6 uA, a 1:3 replica of small area
+       matches to only 0.30%.
+     - blocks iq or function under mismatch
+     - 1:4 replica with the areas of the revised plan's matching budget, both numbers written
+     - iq row; function_mismatch
+     - pending
+   * - K2
+     - A smaller follower lowers V2, and the common-gate device's gate stack moves x with NBIAS, so
+       the device falls to 2 Ut and conducts 4 uS from V2 to x against C2's 12.6 uS.
+     - blocks psrr at ss_cold
+     - the common-gate gate from a strong-inversion replica of the sink, so x follows the sink's
+       saturation voltage; every later drop of V2 counted at ss_cold, 1.5 V, 60 uA
+     - regulation bench's headroom chain with x and the common-gate device's drain-source voltage
+     - pending
+   * - K3
+     - V1's share of the gate error is omega Cgd / gm_f, in quadrature with V2's; with the first
+       follower and pass device it alone leaves about 26 dB at ff_hot.
+     - blocks psrr margin
+     - a third of the pass device's width at its shortest length, and the budget set from what
+       25 dB needs at each corner
+     - psrr bench with both errors printed
+     - pending
+   * - K4
+     - Cc near C2 with V2's capacitance at 0.1 pF gives the droop ratio but about 43 deg at 60 uA,
+       ss_cold.
+     - blocks pm or droop
+     - droop and the inner loop budgeted together (C2 2 pF, Cc 2.4 pF, common-gate pole near
+       1.6 MHz with the smaller pass device's follower pole near 6 MHz)
+     - loop bench at 60 uA; droop bench
+     - pending
+   * - K5
+     - Strong-inversion gates of thousands of um2 hold 12 to 20 pF and take 87 to 260 us to charge
+       from a 25 to 50 nA diode.
+     - blocks startup
+     - a start-up charge on both gates that stops when the replica carries its current, the
+       source's gate no later than the sink's
+     - startup bench, with each gate's arrival printed
+     - pending
+
+Review of the revised core plan (N1 to N5)
+------------------------------------------
+
+The revised plan (``doc/core_plan.rst``) was given with the specification alone to a reviewer who
+had no part in it, who worked cases through it with single-device look-ups in the kit at the
+corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - N1
+     - The ripple budget left out the pass device's own output conductance, which adds in phase
+       with V2's capacitive share: gds/gm is 0.99% at ss_cold and 1.14% at ff, 70 C, 1.5 V, which
+       took the error there to 6.15% against 5.24% allowed.
+     - blocks psrr
+     - gds_p / gm_p in the real part of the budget; C2 raised to 2 pF and Cc to 2.4 pF to keep r;
+       the quadrature part counted with its sign, where the common-gate device's output
+       conductance offsets V1's lag
+     - psrr bench at every corner and at ff, 70 C, 1.5 V (crossings)
+     - pending
+   * - N2
+     - The follower's n-well sits on V1, and its junction to the substrate (20 to 25 fF, which the
+       kit's models leave out) was not in C1g.
+     - blocks psrr
+     - the well counted in C1g (95 fF); carried in V1's wire-load estimate until the core is drawn,
+       and checked in the extracted netlist
+     - psrr bench; extracted core
+     - pending
+   * - N3
+     - Once the start-up charge stops, the sink's 29 pF gate settles only through the 25 nA
+       reference diode (tau 129 us), and the pair can absorb only its tail's worth of branch error.
+     - blocks startup
+     - the sink's shared gate driven by a low-impedance helper of about 0.1 uA (near 10 us), with
+       the start-up charge handing over to it
+     - startup bench at every corner and at the crossings, each gate's arrival printed
+     - pending
+   * - N4
+     - The pair's tail is 72 mV at ss_cold for 20u/1u at 12.5 nA, not 0.11 V, so the tail sink sees
+       3.1 Ut and gives 23 nA of 25.
+     - costs margin
+     - pair 40u/1u, tail 82 mV (3.5 Ut) at 16.5 nA a side; a shorter pair is not used, because its
+       drain-induced threshold shift turns V2's 1.3 V swing into regulation error; the amplifier's
+       block bench prints the tail's voltage and current at ss, 0 C
+     - amplifier block bench; regulation bench
+     - pending
+   * - N5
+     - The 40u/2u common-gate device's drain carries 28 fF (overlap 15.7 fF and junction 12.6 fF),
+       not 19 fF, which takes Cv2 over its 50 fF.
+     - costs margin
+     - common-gate device narrowed to 20u/2u (its pole has room), Cv2 recounted
+     - psrr bench, V2 error printed at ff_hot
+     - pending
+
+Found sound in that review: the pass device's and the follower's gate voltages and
+transconductances at ss_cold and ff_hot, the common-gate device's output conductance at 0.23 V
+(1.0% share), the common-gate pole (at least 2.1 MHz at Cc 1.8 pF), the inner crossover (0.76 to
+0.83 MHz), the gate swing (0.155 to 0.19 V) and droop at ff_hot (122 mV), the release (the Miller
+current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
+current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
