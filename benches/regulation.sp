@@ -40,17 +40,18 @@ end
 let reg_mv = (vmax - vmin)*1000
 print vmax vmin reg_mv
 
-* the headroom case: 1.5 V and 60 uA, where V2 is closest to the amplifier's output floor (the
-* output cascode's source plus 4 Ut, which keeps it saturated) and the follower's drain-source
-* voltage is smallest
+* headroom chain at 1.5 V and 60 uA, where V2 is lowest: the amplifier's output floor (its tail
+* plus 4 Ut), the common-gate device above x, and the follower's drain-source voltage
 meas tran v1_v find v(xdut.xcore.v1) at=2550u
 meas tran v2_v find v(xdut.v2) at=2550u
-meas tran cascode_source_v find v(xdut.xcore.xea.inn_drain) at=2550u
+meas tran tail_v find v(xdut.xcore.xea.tail) at=2550u
 meas tran ut4_v find v(ut4) at=2550u
+meas tran x_v find v(xdut.xcore.xcb.x) at=2550u
 meas tran follower_drain_v find v(xdut.xcore.xbuf.drain) at=2550u
-let floor_v = cascode_source_v + ut4_v
+let floor_v = tail_v + ut4_v
 let v2_margin_v = v2_v - floor_v
+let cg_vds_v = v2_v - x_v
 let follower_vds_v = v1_v - follower_drain_v
-print floor_v v2_margin_v follower_vds_v
+print floor_v v2_margin_v cg_vds_v follower_vds_v
 .endc
 .end

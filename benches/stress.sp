@@ -35,90 +35,19 @@ foreach case 1 2 3
   reset
   tran 0.1u 200u
   * worst = max(worst, pair), written as (a + b + |a - b|)/2
-  * ea input device INP, upper half
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_drain) - v(xdut.fb)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_drain) - v(xdut.xcore.xea.inp_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_drain)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.fb) - v(xdut.xcore.xea.inp_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.fb)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  * ea input device INP, lower half
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_mid) - v(xdut.fb)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_mid) - v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inp_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.fb) - v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.fb)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  * ea input device INN, upper half
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_drain) - v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_drain) - v(xdut.xcore.xea.inn_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_drain)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref) - v(xdut.xcore.xea.inn_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  * ea input device INN, lower half
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_mid) - v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_mid) - v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.inn_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref) - v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  * ea replica input, upper half
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_drain) - v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_drain) - v(xdut.xcore.xea.rep_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_drain)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref) - v(xdut.xcore.xea.rep_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  * ea replica input, lower half
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_mid) - v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_mid) - v(xdut.xcore.xea.rep_tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_mid)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref) - v(xdut.xcore.xea.rep_tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(vref)))
-  let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xea.rep_tail)))
-  let worst = (worst + pair + abs(worst - pair))/2
   * buffer follower, body on source
   let pair = vecmax(abs(v(xdut.xcore.xbuf.drain) - v(xdut.v2)))
   let worst = (worst + pair + abs(worst - pair))/2
   let pair = vecmax(abs(v(xdut.xcore.xbuf.drain) - v(xdut.xcore.v1)))
   let worst = (worst + pair + abs(worst - pair))/2
   let pair = vecmax(abs(v(xdut.v2) - v(xdut.xcore.v1)))
+  let worst = (worst + pair + abs(worst - pair))/2
+  * feed-forward pseudo-resistor and its bias, bodies on local
+  let pair = vecmax(abs(v(xdut.xcore.xff.gate) - v(xdut.xcore.xff.pg)))
+  let worst = (worst + pair + abs(worst - pair))/2
+  let pair = vecmax(abs(v(xdut.xcore.xff.gate) - v(xdut.xcore.xff.local)))
+  let worst = (worst + pair + abs(worst - pair))/2
+  let pair = vecmax(abs(v(xdut.xcore.xff.pg) - v(xdut.xcore.xff.local)))
   let worst = (worst + pair + abs(worst - pair))/2
   echo "case $case run"
 end

@@ -19,9 +19,47 @@ XPMIRROR_CAS NBIAS cascode mirror mirror sg13_hv_pmos w=20u l=1u ng=1  $ same as
 XNSTART cascode startup GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
 XNSENSE startup NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
 XCST VIN startup cap_cmim w=11.5u l=11.5u                          $ 0.2 pF couples the input ramp onto the start-up gate, so the core starts near the end of the ramp rather than 10 us later, when the leak has charged it
-XPLEAK1 leak1 GND VIN VIN sg13_hv_pmos w=0.3u l=100u ng=1         $ leak stack, 400 um in all for about 16 nA at tt
-XPLEAK2 leak2 GND leak1 VIN sg13_hv_pmos w=0.3u l=100u ng=1       $ leak stack
-XPLEAK3 leak3 GND leak2 VIN sg13_hv_pmos w=0.3u l=100u ng=1       $ leak stack
-XPLEAK4 startup GND leak3 VIN sg13_hv_pmos w=0.3u l=100u ng=1     $ leak stack
+* start-up leak, 40 segments of 0.3u/10u in series, 8 to 28 nA over the corners; the length stays
+* within the models' fitted range
+XPLEAK1 leak1 GND VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK2 leak2 GND leak1 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK3 leak3 GND leak2 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK4 leak4 GND leak3 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK5 leak5 GND leak4 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK6 leak6 GND leak5 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK7 leak7 GND leak6 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK8 leak8 GND leak7 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK9 leak9 GND leak8 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK10 leak10 GND leak9 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK11 leak11 GND leak10 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK12 leak12 GND leak11 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK13 leak13 GND leak12 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK14 leak14 GND leak13 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK15 leak15 GND leak14 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK16 leak16 GND leak15 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK17 leak17 GND leak16 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK18 leak18 GND leak17 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK19 leak19 GND leak18 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK20 leak20 GND leak19 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK21 leak21 GND leak20 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK22 leak22 GND leak21 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK23 leak23 GND leak22 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK24 leak24 GND leak23 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK25 leak25 GND leak24 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK26 leak26 GND leak25 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK27 leak27 GND leak26 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK28 leak28 GND leak27 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK29 leak29 GND leak28 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK30 leak30 GND leak29 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK31 leak31 GND leak30 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK32 leak32 GND leak31 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK33 leak33 GND leak32 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK34 leak34 GND leak33 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK35 leak35 GND leak34 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK36 leak36 GND leak35 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK37 leak37 GND leak36 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK38 leak38 GND leak37 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK39 leak39 GND leak38 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK40 startup GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
 
 .ends ldo_bias

@@ -1,28 +1,35 @@
-* ldo_buf: LV PMOS source follower that drives the pass gate V1, with its drain clamp
-* Junction areas and perimeters: the kit's defaults from w and ng.
+* ldo_buf: pass gate follower with drain clamp and hold-off
+
 .subckt ldo_buf VIN GND IN OUT PBIAS
 
 * bias the follower
-XSRC OUT PBIAS VIN VIN sg13_hv_pmos w=144u l=4u ng=36 $ 36 P units give 0.9 uA at tt, what the current budget leaves
-XF DRAIN IN OUT OUT sg13_lv_pmos w=800u l=0.3u ng=160 $ W/L 2700 keeps Vsg at 0.27 V at ss_cold; 5 um fingers because wider ones leave the model's fitted range
+XSRC OUT PBIAS VIN VIN sg13_hv_pmos w=124u l=4u ng=31 $ 31 P units: 0.75 uA for the follower, 25 nA for the stack
+XF drain IN OUT OUT sg13_lv_pmos w=110u l=0.3u ng=22 $ source-gate 0.32 V at ss_cold; 5 um fingers, the fitted range
 
 * clamp the follower drain
-* The stack hangs from OUT, not VIN, so the follower Vds does not carry the pass device Vsg. With V2 at ground the clamp then pulls OUT down to about 0.6 V instead of letting it rise.
-XC GND CG DRAIN DRAIN sg13_hv_pmos w=50u l=0.5u ng=10 $ W/L 100 keeps its drop under V1 - 0.1 V at ss_cold, V1 = 0.815 V
-XS1 S1 S1 OUT OUT sg13_hv_pmos w=10u l=0.5u ng=2 $ two diodes less the clamp drop set Vds near 0.4 V at tt
-XS2 CG CG S1 S1 sg13_hv_pmos w=10u l=0.5u ng=2 $ matches XS1
+* XS hangs the clamp gate one HV diode below OUT, which leaves the follower 0.12 to 0.17 V and the
+* clamp gate above ground even at V1 = 0.79 V. Its body is on OUT, so it belongs in the follower's
+* n-well. XCB keeps the clamp gate on V1 at 1 MHz; a larger one delays the stack's settling after
+* PBIAS arrives past the hold-off's release.
+XC GND cg drain drain sg13_hv_pmos w=40u l=0.4u ng=8 $ W/L 100: gate 0.06 V above ground at ss_cold, V1 = 0.79 V
+XS cg cg OUT OUT sg13_hv_pmos w=1u l=2u $ clamp source-gate plus 5 Ut at 25 nA
+XCB cg OUT cap_cmim w=8.165u l=8.165u $ 0.1 pF
+XL drain cg OUT OUT sg13_hv_pmos w=0.3u l=6u $ a tenth of XS; sets the drain while the follower is off
+XNS cg sinkgate GND GND sg13_hv_nmos w=4u l=4u ng=2 $ two N units, 25 nA
+
+* limit the follower's gate-source voltage
+XG GND IN OUT VIN sg13_hv_pmos w=1u l=0.5u $ off in regulation; pulls V1 after V2 when the stack is still settling
 
 * mirror PBIAS into the stack sink
-XPN NG PBIAS VIN VIN sg13_hv_pmos w=4u l=4u ng=1 $ one P unit, 25 nA
-XND NG NG GND GND sg13_hv_nmos w=2u l=4u ng=1 $ one N unit as the diode
-XNS CG NG GND GND sg13_hv_nmos w=4u l=4u ng=2 $ two N units sink 50 nA, so the stack does not depend on VIN
+XPN sinkgate PBIAS VIN VIN sg13_hv_pmos w=2u l=4u $ half a P unit, 12.5 nA, for the current budget
+XND sinkgate sinkgate GND GND sg13_hv_nmos w=2u l=4u $ one N unit
 
-* hold the pass device off until the bias core runs: alive starts at ground on its capacitor, so
-* XPU holds V1 and XPV holds V2 at VIN until two P units from PBIAS lift alive, about 7 us after the
-* bias starts. Meanwhile the buffer branch charges the Miller capacitor's far plate through V2.
+* hold V1 and V2 at VIN until the bias core runs
+* alive starts at ground on XCA and is lifted by two P units once PBIAS arrives. Until then XPU holds
+* V1 and XPV holds V2, so the follower stays off while the input ramps.
 XAP alive PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=2 $ two P units, 50 nA
-XCA alive GND cap_cmim w=11.5u l=11.5u $ 0.2 pF: the release waits for the branch; the ramp lifts alive by about a fifth of VIN, so XPU and XPV stay on
-XPU OUT alive VIN VIN sg13_hv_pmos w=2u l=0.5u $ microamps with alive low, picoamps with alive at VIN
-XPV IN alive VIN VIN sg13_hv_pmos w=1u l=0.5u $ holds V2 too, so the follower is off and XPU does not fight it and the clamp
+XCA alive GND cap_cmim w=11.5u l=11.5u $ 0.2 pF: release 4 to 8 us after PBIAS
+XPU OUT alive VIN VIN sg13_hv_pmos w=6u l=0.5u $ holds V1 within 10 mV of VIN once VIN passes 0.8 V
+XPV IN alive VIN VIN sg13_hv_pmos w=1u l=0.5u $ holds V2 against the buffer branch
 
 .ends ldo_buf

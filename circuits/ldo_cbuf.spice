@@ -1,36 +1,112 @@
-* ldo_cbuf: common-gate current buffer that carries the Miller capacitor
-* V2 (OUT) is fed by a 24-unit P source and drained by the common-gate device, whose source x sits on
-* a 24-unit N sink and on the Miller capacitor to VOUT. KICK, the amplifier's start-up detector,
-* adds a pull-down on x.
-* Junction areas and perimeters: the kit's defaults, computed from w and ng.
+* ldo_cbuf: common-gate current buffer with the Miller capacitor
 
 .subckt ldo_cbuf VIN GND VOUT OUT NBIAS PBIAS KICK
 
-* Miller path
-XCC x VOUT cap_cmim w=31.6u l=31.6u                      $ 1.5 pF Miller capacitor, bottom plate on VOUT: moves the light-load output pole above the main crossover
-XM6 OUT gate x GND sg13_hv_nmos w=15u l=0.5u             $ common-gate device, weak inversion at 0.6 uA for the most gm per nA
+* Pass the Miller current
+XCC x VOUT cap_cmim w=40u l=40u                            $ 2.4 pF
+XCG OUT cggate x GND sg13_hv_nmos w=28u l=2u ng=2          $ weak inversion, two fingers on one drain keep V2 at 13 fF
 
-* branch source and sink
-XSRC OUT pgate VIN VIN sg13_hv_pmos w=96u l=4u ng=24     $ 24 P units, 0.6 uA into V2, which keeps the inner loop's pole pair over 45 deg at 60 uA
-XSNK x ngate GND GND sg13_hv_nmos w=48u l=4u ng=24       $ 24 N units, 0.6 uA out of x, same unit geometry as every sink
+* Sink the branch, 40 units of 12.5u/10u, four in parallel and ten in series
+XSNK1 x sgate sink1 GND sg13_hv_nmos w=50u l=10u ng=4      $ sink
+XSNK2 sink1 sgate sink2 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK3 sink2 sgate sink3 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK4 sink3 sgate sink4 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK5 sink4 sgate sink5 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK6 sink5 sgate sink6 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK7 sink6 sgate sink7 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK8 sink7 sgate sink8 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK9 sink8 sgate sink9 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
+XSNK10 sink9 sgate GND GND sg13_hv_nmos w=50u l=10u ng=4   $ sink
 
-* start-up pull-down; it acts through the common-gate device, so the Miller current that rises with
-* VOUT's slope offsets it and VOUT rises at about the pull-down over Cc
-XKT x KICK GND GND sg13_hv_nmos w=8u l=4u ng=4           $ 4 N units mirror the detector's one-unit diode: 0.1 uA at most; 0.2 uA overshot VOUT to 1.4 V
+* Lag the sink gate
+* The sink follows ngate through this resistor and its own gate, as the source follows the replica
+* through the P diode and its gate. A moving ngate then opens no source-sink difference.
+XRS ngate sgate GND rhigh w=0.5u l=100u                    $ 0.3 Mohm, R C near the P diode's time constant
 
-* source bias: a local P diode on a replica of the branch, riding on VIN
-XPL pgate pgate VIN VIN sg13_hv_pmos w=32u l=4u ng=8     $ 8 P units, mirror 1:3 into the source; 0.2 uA settle pgate in a few us at start-up
-XNLC pgate gate xrep GND sg13_hv_nmos w=5u l=0.5u        $ a third of the common-gate device at a third of its current, so xrep sits at x
-XNL xrep ngate GND GND sg13_hv_nmos w=16u l=4u ng=8      $ 8 N units at the branch sink's drain voltage, so the source matches the sink
+* Copy the sink at a quarter, one string of ten units
+XCGR pgate cggate xrep GND sg13_hv_nmos w=7u l=2u          $ quarter of XCG at a quarter of its current, so xrep sits at x
+XREP1 xrep ngate rep1 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP2 rep1 ngate rep2 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP3 rep2 ngate rep3 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP4 rep3 ngate rep4 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP5 rep4 ngate rep5 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP6 rep5 ngate rep6 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP7 rep6 ngate rep7 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP8 rep7 ngate rep8 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP9 rep8 ngate rep9 GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP10 rep9 ngate GND GND sg13_hv_nmos w=12.5u l=10u       $ replica
 
-* sink bias filter, 750 kohm and 1 pF to GND; keeps out what other blocks couple onto NBIAS above
-* 200 kHz, and settles in a few us at start-up
-XRN1 NBIAS ngate GND rhigh w=0.5u l=231.6u                  $ 750 kohm segment, the divider's segment; 3 Mohm delayed start-up at 1.5 V by tens of us
-XCN ngate GND cap_cmim w=25.8u l=25.8u                   $ 1 pF, corner near 200 kHz
+* Source the branch, 20 units of 8u/10u, four in parallel and five in series
+XSRC1 OUT pgate src1 VIN sg13_hv_pmos w=32u l=10u ng=4     $ source
+XSRC2 src1 pgate src2 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
+XSRC3 src2 pgate src3 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
+XSRC4 src3 pgate src4 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
+XSRC5 src4 pgate VIN VIN sg13_hv_pmos w=32u l=10u ng=4     $ source
 
-* gate stack of the common-gate device
-XGS gate PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=2       $ 2 P units, 50 nA into the stack
-XGD1 gate gate mid GND sg13_hv_nmos w=20u l=0.5u ng=2    $ 4/3 of M6's width at 1/12 of its current: x sits about 0.1 V under NBIAS
-XGD2 mid mid GND GND sg13_hv_nmos w=4u l=4u ng=2         $ 2 N units at 50 nA, one NBIAS below the upper diode
-XCG gate GND cap_cmim w=12.9u l=12.9u                    $ 0.25 pF holds the gate against the supply, and 50 nA still charge it in 6 us
+* Bias the source from a local P diode, one string of five units
+XPD1 pgate pgate diode1 VIN sg13_hv_pmos w=8u l=10u        $ diode
+XPD2 diode1 pgate diode2 VIN sg13_hv_pmos w=8u l=10u       $ diode
+XPD3 diode2 pgate diode3 VIN sg13_hv_pmos w=8u l=10u       $ diode
+XPD4 diode3 pgate diode4 VIN sg13_hv_pmos w=8u l=10u       $ diode
+XPD5 diode4 pgate VIN VIN sg13_hv_pmos w=8u l=10u          $ diode
+
+* Set the sink gate level with 25 nA, so that dref sits one helper VSG under nref
+XPR nref PBIAS VIN VIN sg13_hv_pmos w=4u l=4u              $ one P unit, 25 nA
+XSH dref dref nref nref sg13_hv_pmos w=5u l=1u             $ quarter of the helper at a quarter of its current
+XREF1 dref nref ref1 GND sg13_hv_nmos w=0.825u l=10u       $ a thirtieth of the sink, width trimmed for its narrow channel
+XREF2 ref1 nref ref2 GND sg13_hv_nmos w=0.825u l=10u       $ reference
+XREF3 ref2 nref ref3 GND sg13_hv_nmos w=0.825u l=10u       $ reference
+XREF4 ref3 nref GND GND sg13_hv_nmos w=0.825u l=10u        $ reference
+
+* Hold ngate at nref with a 0.1 uA follower
+XHP1 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
+XHP2 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
+XHP3 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
+XHP4 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
+XHLP GND dref ngate ngate sg13_hv_pmos w=20u l=1u          $ wide and short for a low VSG, so the reference keeps its drain headroom
+
+* Bias the common-gate device from a long diode over a sink replica in triode
+* The replica's drain sits at a quarter of the sink's saturation voltage, and the diode, at 45 times
+* XCG's density, adds the rest and 50 mV. x then follows the sink's saturation voltage.
+XGP1 cggate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u           $ P unit
+XGP2 cggate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u           $ P unit
+XGD1 cggate cggate gdiode1 GND sg13_hv_nmos w=0.5u l=4u    $ diode, six in series
+XGD2 gdiode1 cggate gdiode2 GND sg13_hv_nmos w=0.5u l=4u   $ diode
+XGD3 gdiode2 cggate gdiode3 GND sg13_hv_nmos w=0.5u l=4u   $ diode
+XGD4 gdiode3 cggate gdiode4 GND sg13_hv_nmos w=0.5u l=4u   $ diode
+XGD5 gdiode4 cggate gdiode5 GND sg13_hv_nmos w=0.5u l=4u   $ diode
+XGD6 gdiode5 cggate knee GND sg13_hv_nmos w=0.5u l=4u      $ diode
+XKN1 knee sgate knee1 GND sg13_hv_nmos w=6u l=10u          $ 0.6 of a sink string's W/L at 50 nA, eight in series
+XKN2 knee1 sgate knee2 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN3 knee2 sgate knee3 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN4 knee3 sgate knee4 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN5 knee4 sgate knee5 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN6 knee5 sgate knee6 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN7 knee6 sgate knee7 GND sg13_hv_nmos w=6u l=10u         $ triode replica
+XKN8 knee7 sgate GND GND sg13_hv_nmos w=6u l=10u           $ triode replica
+XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink gate, quiet at 1 MHz, lifts XCG's gate at start-up
+
+* Detect start-up
+* sense starts low on its capacitor, and the N unit holds it there once the bias runs. The pull-down
+* on pgate then keeps the diode at no less than a fifth of its current. When the replica carries
+* more, sense rises, the inverter cuts the N unit off and sense latches at VIN, so nothing flows
+* here in regulation.
+XSC1 sense pgate copy1 VIN sg13_hv_pmos w=4.2u l=10u       $ half the diode's W/L, four in series
+XSC2 copy1 pgate copy2 VIN sg13_hv_pmos w=4.2u l=10u       $ diode copy
+XSC3 copy2 pgate copy3 VIN sg13_hv_pmos w=4.2u l=10u       $ diode copy
+XSC4 copy3 pgate VIN VIN sg13_hv_pmos w=4.2u l=10u         $ diode copy
+XSN sense NBIAS refsw GND sg13_hv_nmos w=2u l=4u           $ one N unit
+XSW refsw startup GND GND sg13_hv_nmos w=1u l=1u           $ switch
+XSCC sense GND cap_cmim w=8.2u l=8.2u                      $ 0.1 pF, so sense starts low
+XIP startup sense VIN VIN sg13_hv_pmos w=1u l=1u           $ inverter
+XIN startup sense GND GND sg13_hv_nmos w=1u l=1u           $ inverter
+
+* Charge the large gates from the bias, so that nothing flows before the bias core runs
+XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=28u l=0.5u         $ about 4 uA into ngate
+XSSN ngate sense feedn VIN sg13_hv_pmos w=4u l=0.5u        $ switch
+XSPS pdown sense pgate pgate sg13_hv_pmos w=4u l=0.5u      $ switch, own well so that it still conducts with pgate near its level
+XSPL pdown NBIAS GND GND sg13_hv_nmos w=60u l=1u           $ about 0.8 uA out of pgate
+
+* Pull x down while FB is low
+XKT x KICK GND GND sg13_hv_nmos w=8u l=4u ng=4             $ four N units mirror the detector's diode, 0.1 uA at most
 .ends ldo_cbuf
