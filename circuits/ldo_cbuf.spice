@@ -108,5 +108,5 @@ XSPS pdown sense pgate pgate sg13_hv_pmos w=4u l=0.5u      $ switch, own well so
 XSPL pdown NBIAS GND GND sg13_hv_nmos w=60u l=1u           $ about 0.8 uA out of pgate
 
 * Pull x down while FB is low
-XKT x KICK GND GND sg13_hv_nmos w=8u l=4u ng=4             $ four N units mirror the detector's diode, 0.1 uA at most
+XKT x KICK GND GND sg13_hv_nmos w=12u l=4u ng=6             $ six N units mirror the detector's diode, 0.15 uA at most: VOUT rises at about 60 mV/us on Cc
 .ends ldo_cbuf
