@@ -10,6 +10,10 @@ ILOAD vout 0 dc 60u
 
 XDUT vin vout vref 0 skoldo
 
+* start-up latches in their running state: the operating point has a second solution with the
+* branch's start-up detector unlatched and V2 held at VIN, which the real start-up leaves behind
+.nodeset v(xdut.xcore.xcb.sense)={vdd} v(xdut.xcore.xcb.startup)=0 v(xdut.xcore.xcb.run)={vdd}
+
 * the output is pinned near 1.2 V for the first operating point, then let go in steps
 RPIN vout vpin 1
 VPIN vpin 0 1.2

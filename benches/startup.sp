@@ -30,6 +30,17 @@ meas tran vat find v(vout) at=60u
 meas tran peak_v max v(vout)
 let error_pct = abs(vat - vfinal)/vfinal*100
 print error_pct
+
+* time at which each large branch gate last enters 10 mV of its final value
+meas tran ngate_end find v(xdut.xcore.xcb.ngate) at=300u
+meas tran pgate_end find v(xdut.xcore.xcb.pgate) at=300u
+let ngate_dev = abs(v(xdut.xcore.xcb.ngate) - ngate_end)
+let pgate_dev = abs(v(xdut.xcore.xcb.pgate) - pgate_end)
+meas tran ngate_in when ngate_dev=0.01 cross=last
+meas tran pgate_in when pgate_dev=0.01 cross=last
+let ngate_arrival_us = ngate_in*1e6
+let pgate_arrival_us = pgate_in*1e6
+print ngate_arrival_us pgate_arrival_us
 meas tran vdegen find v(xdut.xbias.degen) at=60u
 meas tran vrep find v(rep) at=60u
 let bias_na = vdegen/vrep*25

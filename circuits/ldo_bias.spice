@@ -18,7 +18,24 @@ XPMIRROR_CAS NBIAS cascode mirror mirror sg13_hv_pmos w=20u l=1u ng=1  $ same as
 * Pull the cascode node low while the core is off
 XNSTART cascode startup GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
 XNSENSE startup NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
-XCST VIN startup cap_cmim w=11.5u l=11.5u                          $ 0.2 pF couples the input ramp onto the start-up gate, so the core starts near the end of the ramp rather than 10 us later, when the leak has charged it
+XCST VIN startup cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp
+
+* Stop the pull once the P diode runs
+* NBIAS carries about 2 pF and lags the P side by microseconds, so a stop taken from NBIAS alone
+* let the P diode reach 10 to 40 times its current. A private copy of the P current stops the
+* start-up device as soon as the P side carries about the leak.
+XPSENSE sensed PBIAS VIN VIN sg13_hv_pmos w=4u l=4u               $ one P unit
+XNSD sensed sensed GND GND sg13_hv_nmos w=2u l=4u                 $ one N unit as a diode, a few tens of fF
+XNFAST startup sensed GND GND sg13_hv_nmos w=2u l=4u              $ one N unit, mirrors the P copy onto the start-up gate
+
+* Charge NBIAS while it lags
+* lag stays high while the P side leads NBIAS by more than four to one. XNBOOST then adds sixteen
+* P units into NBIAS, so the core does not sag back once the start-up device stops.
+XPLAG lag PBIAS VIN VIN sg13_hv_pmos w=4u l=4u                    $ one P unit
+XNLAG lag NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4               $ four N units
+XPBOOST boost PBIAS VIN VIN sg13_hv_pmos w=16u l=1u ng=16          $ sixteen P unit ratios on short fingers, to keep PBIAS light
+XNBOOST boost lag NBIAS GND sg13_hv_nmos w=1u l=1u                $ switch, off in regulation
+
 * start-up leak, 40 segments of 0.3u/10u in series, 8 to 28 nA over the corners; the length stays
 * within the models' fitted range
 XPLEAK1 leak1 GND VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment

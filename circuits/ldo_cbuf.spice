@@ -87,26 +87,29 @@ XKN8 knee7 sgate GND GND sg13_hv_nmos w=6u l=10u           $ triode replica
 XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink gate, quiet at 1 MHz, lifts XCG's gate at start-up
 
 * Detect start-up
-* sense starts low on its capacitor, and the N unit holds it there once the bias runs. The pull-down
-* on pgate then keeps the diode at no less than a fifth of its current. When the replica carries
-* more, sense rises, the inverter cuts the N unit off and sense latches at VIN, so nothing flows
-* here in regulation.
-XSC1 sense pgate copy1 VIN sg13_hv_pmos w=4.2u l=10u       $ half the diode's W/L, four in series
-XSC2 copy1 pgate copy2 VIN sg13_hv_pmos w=4.2u l=10u       $ diode copy
-XSC3 copy2 pgate copy3 VIN sg13_hv_pmos w=4.2u l=10u       $ diode copy
-XSC4 copy3 pgate VIN VIN sg13_hv_pmos w=4.2u l=10u         $ diode copy
+* sense starts low on its capacitor, and the N unit holds it there once the bias runs. While it is
+* low, run is low: the large gates take their charges and V2 is held at VIN. When the diode copy
+* carries more than the N unit, sense rises, the first inverter cuts the N unit off and sense
+* latches at VIN, so nothing flows here in regulation. The copy is a single short device, because
+* a stack of long ones took 2 us to pass its current and pgate overshot meanwhile.
+XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.8u l=10u         $ half the diode's W/L
 XSN sense NBIAS refsw GND sg13_hv_nmos w=2u l=4u           $ one N unit
 XSW refsw startup GND GND sg13_hv_nmos w=1u l=1u           $ switch
-XSCC sense GND cap_cmim w=8.2u l=8.2u                      $ 0.1 pF, so sense starts low
-XIP startup sense VIN VIN sg13_hv_pmos w=1u l=1u           $ inverter
-XIN startup sense GND GND sg13_hv_nmos w=1u l=1u           $ inverter
+XSCC sense GND cap_cmim w=4.5u l=4.5u                      $ 30 fF, so sense starts low
+XIP startup sense VIN VIN sg13_hv_pmos w=1u l=4u           $ inverter, long: at 1u/1u the latch flipped too fast for the simulator at ff_cold
+XIN startup sense GND GND sg13_hv_nmos w=1u l=4u           $ inverter
+XIP2 run startup VIN VIN sg13_hv_pmos w=1u l=4u            $ inverter, drives the switches once the latch has flipped
+XIN2 run startup GND GND sg13_hv_nmos w=1u l=4u            $ inverter
 
 * Charge the large gates from the bias, so that nothing flows before the bias core runs
 XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=28u l=0.5u         $ about 4 uA into ngate
-XSSN ngate sense feedn VIN sg13_hv_pmos w=4u l=0.5u        $ switch
-XSPS pdown sense pgate pgate sg13_hv_pmos w=4u l=0.5u      $ switch, own well so that it still conducts with pgate near its level
-XSPL pdown NBIAS GND GND sg13_hv_nmos w=60u l=1u           $ about 0.8 uA out of pgate
+XSSN ngate run feedn VIN sg13_hv_pmos w=4u l=0.5u          $ switch
+XSPS pdown run pgate pgate sg13_hv_pmos w=4u l=0.5u        $ switch, own well so that it still conducts with pgate near its level
+XSPL pdown NBIAS GND GND sg13_hv_nmos w=20u l=1u           $ about 0.3 uA out of pgate, so the diode's copy can stop it near its level
+
+* Hold V2 at VIN until the source's gate has arrived
+XHV OUT run VIN VIN sg13_hv_pmos w=1u l=0.5u               $ same as the buffer's hold on V2
 
 * Pull x down while FB is low
-XKT x KICK GND GND sg13_hv_nmos w=12u l=4u ng=6             $ six N units mirror the detector's diode, 0.15 uA at most: VOUT rises at about 60 mV/us on Cc
+XKT x KICK GND GND sg13_hv_nmos w=9u l=1u ng=18            $ 18 times the detector's diode, 0.15 to 0.4 uA over the corners
 .ends ldo_cbuf
