@@ -18,9 +18,4 @@ XPASS VIN v1 VOUT ldo_pass
 
 XCPB PBIAS VIN cap_cmim w=36.5u l=36.5u   $ 2 pF bypass, so every supply-side source rides on VIN at 1 MHz
 
-* wire loads: estimates for the drawn core's long nets, to be replaced by extraction
-CW2 V2 GND 10f      $ estimate: V2, between the amplifier, the branch and the follower's gate
-CW1 v1 GND 45f      $ estimate: V1, 20 fF along the pass device's gate fingers and 25 fF of the follower's n-well, which the models leave out
-CWOUT VOUT GND 50f  $ estimate: VOUT, from the pass device to the capacitor array's edge
-CWPB PBIAS GND 20f  $ estimate: PBIAS, across the core to every P source
 .ends ldo_core
