@@ -20,7 +20,7 @@ VIAS = ["Via1", "Via2", "Via3"]
 STUB = 0.26        # Metal1 stub from a strip or a gate pad up to its track
 TRACK = 0.30       # Metal2 track and Metal3 lane width
 PITCH = 0.62       # track and lane pitch
-ROW_GAP = 3.5      # last track of a channel to the next row's active, enough for wells of two nets
+ROW_GAP = 3.8      # last track of a channel to the next row's active, enough for wells of two nets
 GAP = 1.2          # one device's last strip to the next one's poly bar
 
 drawn = {}         # (layer, net) -> Region, for the check against shorts
@@ -130,7 +130,6 @@ def row(name, items, tracks, x0=None):
         if kind in ("ptap1", "ntap1"):
             centre = edge + 0.65
             placed.append(Item(centre - 0.5, centre + 0.5, y, [], item[1] if kind == "ntap1" else None, (kind, item[1], centre)))
-            edge = centre + 0.45 - GAP
             continue
         if item[1] == "rhigh":
             _, _, w, l, bends, one, other = item
@@ -180,10 +179,12 @@ def row(name, items, tracks, x0=None):
         elif item.well:
             runs.append([item])
         previous = item
+    # The kit grows nBuLay under n-well shrunk by 1 um; a tap's own nBuLay must sit wholly inside it.
     for members in runs:
         left = min(member.left for member in members)
         right = max(member.right for member in members)
-        rect("NWell", left - 0.3, y - 0.62, right + 0.62, last + 0.8)
+        taps = [track_y[member.tap[1]] for member in members if member.tap]
+        rect("NWell", left - 1.3, y - 0.62, right + 1.3, max([last + 1.2] + [tap_y + 1.8 for tap_y in taps]))
     ROWS[name] = (y, last)
     row_top = last
     print(f"row {name}: {len(placed)} items at y = {y:.2f} um")
@@ -197,7 +198,7 @@ def mim(size, x, y, top_net, bottom_net, side):
     pcell("cmim", {"w": um(size), "l": um(size)}, x, y)
     sign = 1 if side == "right" else -1
     edge = x + size if side == "right" else x
-    bottom_y, top_y = y + 0.3 * size, y + 0.7 * size
+    bottom_y, top_y = round(y + 0.3 * size, 2), round(y + 0.7 * size, 2)
 
     # reach the bottom plate through a Metal5 tab
     rect("Metal5", edge + sign * 0.5, bottom_y - 1.0, edge + sign * 3.0, bottom_y + 1.0)
@@ -220,7 +221,7 @@ def mim(size, x, y, top_net, bottom_net, side):
 
 def feeder(net, x, y):
     lane = LANES[net]
-    rect("Metal4", x, y - 0.3, lane, y + 0.3, net)
+    rect("Metal4", x, y - 0.3, lane + (0.3 if lane > x else -0.3), y + 0.3, net)
     rect("Via3", lane - 0.095, y - 0.095, lane + 0.095, y + 0.095)
     rect("Metal3", lane - 0.15, y - 0.15, lane + 0.15, y + 0.15, net)
     lane_ys.setdefault(net, []).append(y)
@@ -392,14 +393,14 @@ row("cb_p_vin", CB_P_VIN, ["VIN", "PBIAS", "cb.nref", "cb.ngate", "cb.cggate", "
 CB_P_WELLS = [
     ("ntap1", "cb.nref"),
     ("XSH", "pmosHV", 5, 1, 1, "cb.dref", "cb.dref", "cb.nref", "cb.nref"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("ntap1", "cb.ngate"),
     ("XHLP", "pmosHV", 20, 1, 2, "GND", "cb.dref", "cb.ngate", "cb.ngate"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("ntap1", "cb.pgate"),
     ("XSPS", "pmosHV", 4, 0.5, 1, "cb.pdown", "cb.sense", "cb.pgate", "cb.pgate"),
 ]
-row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.dref", "cb.ngate", "GND", "cb.pdown", "cb.sense", "cb.pgate"])
+row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.ngate", "cb.pgate", "cb.dref", "GND", "cb.pdown", "cb.sense"])
 
 
 # Current buffer: source and local P diode array
@@ -499,7 +500,7 @@ for name, order in (("ea_pair_a", ["XDA1", "Xinp1", "Xinn1", "Xinn2", "Xinp2", "
 
 RESISTORS = [
     ("Xtail_res", "rhigh", 0.5, 27.92, 7, "NBIAS", "ea.tail_gate"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("XRS", "rhigh", 0.5, 24.115, 3, "cb.ngate", "cb.sgate"),
 ]
 row("resistors", RESISTORS, ["NBIAS", "ea.tail_gate", "cb.ngate", "cb.sgate"])
@@ -550,15 +551,15 @@ BUF_WELLS = [
     ("ntap1", "ff.local"),
     ("XRP", "pmos", 1, 1, 1, "ff.pg", "ff.pg", "ff.local", "ff.local"),
     ("XR", "pmos", 0.3, 4, 1, "ff.gate", "ff.pg", "ff.local", "ff.local"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("ntap1", "VOUT"),
     ("XPD", "pmosHV", 4, 4, 1, "ff.pdiode", "ff.pdiode", "VOUT", "VOUT"),
     ("XPM", "pmosHV", 4, 4, 1, "ff.local", "ff.pdiode", "VOUT", "VOUT"),
     ("ntap1", "VOUT"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("ntap1", "buf.drain"),
     ("XC", "pmosHV", 40, 0.4, 8, "GND", "buf.cg", "buf.drain", "buf.drain"),
-    ("gap", 3.0),
+    ("gap", 4.5),
     ("ntap1", "v1"),
     ("XS", "pmosHV", 1, 2, 1, "buf.cg", "buf.cg", "v1", "v1"),
     ("XL", "pmosHV", 0.3, 6, 1, "buf.drain", "buf.cg", "v1", "v1"),
@@ -566,8 +567,8 @@ BUF_WELLS = [
     ("XF", "pmos", 110, 0.3, 22, "buf.drain", "V2BUF", "v1", "v1"),
     ("ntap1", "v1"),
 ]
-row("buf_wells", BUF_WELLS, ["ff.local", "ff.pg", "ff.gate", "VOUT", "ff.pdiode", "GND", "buf.cg", "buf.drain",
-                             "V2BUF", "v1"], x0=LANES["v1"] - 80.0)
+row("buf_wells", BUF_WELLS, ["ff.local", "VOUT", "buf.drain", "v1", "ff.pg", "ff.gate", "ff.pdiode", "GND",
+                             "buf.cg", "V2BUF"], x0=LANES["v1"] - 86.0)
 
 
 # Capacitors, top plate first as in the schematic
