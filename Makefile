@@ -4,6 +4,8 @@
 #   make test   the project's tests, the whole sign-off of every configuration in signoff/,
 #               and the list of what is not met yet (signoff/pending)
 #   make bench BENCH=psrr CORNER=ss_cold   one bench at one corner, while designing
+#   make layout   the core's GDS from layout/ldo_core.py (build/gds/ldo_core.gds, a few seconds)
+#   make picture  doc/ldo_core_layout.png from that GDS
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -11,8 +13,11 @@ CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 BENCH ?= function
 CORNER ?= tt
+KLAYOUT ?= klayout
+KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
 
-.PHONY: sim bench test pytest signoff pending clean
+.PHONY: sim bench layout picture test pytest signoff pending clean
 
 sim:
 	$(SIGNOFF) sim signoff/skoldo.toml function --corner tt
@@ -20,13 +25,20 @@ sim:
 bench:
 	$(SIGNOFF) sim signoff/skoldo.toml $(BENCH) --corner $(CORNER)
 
-test: pytest signoff pending
+# always redrawn: it takes seconds, and a planted fault patches the script under an older GDS
+layout:
+	$(KLAYOUT) -zz -r layout/ldo_core.py
+
+picture: layout
+	$(KLAYOUT) -zz -r layout/plot.py
+
+test: layout pytest signoff pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
 # every configuration whole; SIGNOFF OPEN (exit 0) is the expected verdict while rows stand in signoff/pending
-signoff:
+signoff: layout
 	@set -e; for c in $(CONFIGS); do echo "== signoff run $$c"; $(SIGNOFF) run $$c; done
 
 pending:

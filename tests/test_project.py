@@ -2,7 +2,8 @@
 
 These are not the sign-off's checks (signoff judges the figures); they hold the rules that the
 circuits and benches are written to: kit devices only inside the macro, a reason beside every
-device, no multiplier on the project's own subcircuits, every locked figure printed by its bench.
+device, no multiplier on the project's own subcircuits, every locked figure printed by its bench,
+and planted faults that apply to the circuits and the layout script.
 """
 import pathlib
 import re
@@ -114,6 +115,19 @@ def test_fault_patches_say_so_and_apply(tmp_path):
         patch = ROOT / fault["patch"]
         assert "deliberate test bug" in patch.read_text().splitlines()[0]
         shutil.copytree(CIRCUITS, tmp_path / "circuits")
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+                                capture_output=True, text=True)
+        assert result.returncode == 0, result.stdout + result.stderr
+
+
+def test_layout_fault_patch_says_so_and_applies(tmp_path):
+    config = tomllib.loads((ROOT / "signoff/ldo_core.toml").read_text())
+    faults = [f for f in config.get("fault", []) if "patch" in f]
+    assert faults, "no planted layout fault"
+    for fault in faults:
+        patch = ROOT / fault["patch"]
+        assert "deliberate test bug" in patch.read_text().splitlines()[0]
+        shutil.copytree(ROOT / "layout", tmp_path / "layout", dirs_exist_ok=True)
         result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
