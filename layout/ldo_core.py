@@ -240,28 +240,34 @@ def capacitors(column, edge, side):
 
 # Lanes
 
-# Nets that share a lane never meet in one channel.
+# Nets that share a lane never meet in one channel. The lanes run side by side for hundreds of um,
+# so nets that follow VIN are kept apart from nets held to GND or VOUT, with VIN and GND between.
 LEFT_LANES = [
-    "PBIAS", "VIN", "VOUT", "GND", "NBIAS", "FB", "VREF", "kick", "V2BUF",
-    "ea.tail", "ea.tail_gate", "ea.mirror", "ea.kick_p",
-    "cb.x", "cb.xrep", "cb.sgate", "cb.ngate", "cb.pgate", "cb.cggate", "cb.sense", "cb.startup",
-    "cb.nref", "cb.dref", "cb.pdown", "cb.knee",
+    "cb.sense", "buf.alive", "ea.mirror", "ea.kick_p",
+    ("cb.src1", "cb.src3"), ("cb.src2", "cb.src4"),
+    ("cb.diode1", "cb.diode3"), ("cb.diode2", "cb.diode4"),
+    "cb.pgate", "PBIAS", "VIN",
+    "GND", "NBIAS", "kick", "cb.startup", "cb.pdown", "cb.nref", "cb.dref", "cb.ngate", "cb.sgate",
     ("cb.sink1", "cb.sink3", "cb.sink5", "cb.sink7", "cb.sink9"),
     ("cb.sink2", "cb.sink4", "cb.sink6", "cb.sink8"),
     ("cb.rep1", "cb.rep3", "cb.rep5", "cb.rep7", "cb.rep9"),
     ("cb.rep2", "cb.rep4", "cb.rep6", "cb.rep8"),
-    ("cb.src1", "cb.src3"), ("cb.src2", "cb.src4"),
-    ("cb.diode1", "cb.diode3"), ("cb.diode2", "cb.diode4"),
-    "buf.cg", "buf.sinkgate", "buf.alive", "ff.gate", "ff.pg", "ff.local", "ff.pdiode",
+    "cb.knee", "cb.x", "cb.xrep", "cb.cggate", "buf.sinkgate", "ea.tail_gate", "ea.tail",
+    "VOUT", "ff.pg", "ff.local", "ff.pdiode", "FB", "VREF",
 ]
 for index, nets in enumerate(LEFT_LANES):
     for net in (nets,) if isinstance(nets, str) else nets:
         LANES[net] = 0.5 + index * PITCH
 X_ROWS = 0.5 + len(LEFT_LANES) * PITCH + 3.0
 
-# V2 and V1 get their own lanes at the right end of their rows, beside their capacitors.
-LANES["V2"] = X_ROWS + 101.0
+# V2 gets its own lane over the middle of the source array and the pair, so that its tracks span only
+# its own drains. V1, the follower's gate (V2BUF, joined to V2 above the core) and the two nets that
+# V1's capacitors couple get theirs at the right end of their rows, beside those capacitors.
+LANES["V2"] = X_ROWS + 51.0
 LANES["v1"] = X_ROWS + 141.0
+LANES["V2BUF"] = X_ROWS + 139.76
+LANES["buf.cg"] = X_ROWS + 139.14
+LANES["ff.gate"] = X_ROWS + 138.52
 
 
 # Current buffer: sink and replica array
@@ -325,8 +331,8 @@ CB_N_BIAS = [
     ("XCGR", "nmosHV", 7, 2, 1, "cb.pgate", "cb.cggate", "cb.xrep"),
     ("ptap1", "GND"),
 ]
-row("cb_n_bias", CB_N_BIAS, ["GND", "cb.pdown", "NBIAS", "cb.startup", "cb.sense", "kick", "cb.x",
-                             "cb.pgate", "cb.cggate", "cb.xrep"])
+row("cb_n_bias", CB_N_BIAS, ["GND", "cb.cggate", "cb.xrep", "cb.x", "kick", "NBIAS", "cb.pdown", "cb.startup",
+                             "cb.pgate", "cb.sense"])
 
 CB_N_REFERENCE = [
     ("ptap1", "GND"),
@@ -386,8 +392,8 @@ CB_P_VIN = [
     ("XSSN", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.sense", "cb.feedn"),
     ("ntap1", "VIN"),
 ]
-row("cb_p_vin", CB_P_VIN, ["VIN", "PBIAS", "cb.nref", "cb.ngate", "cb.cggate", "cb.pgate", "cb.sense",
-                           "cb.copy1", "cb.copy2", "cb.copy3", "cb.startup", "cb.feedn"])
+row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "cb.copy1", "cb.copy2", "cb.copy3", "PBIAS",
+                           "cb.feedn", "cb.startup", "cb.nref", "cb.ngate", "cb.cggate"])
 
 # Each of these P devices has its body on its own node, so each has its own n-well and tap.
 CB_P_WELLS = [
@@ -466,7 +472,7 @@ EA_MIRROR = [
     ("ntap1", "VIN"),
 ]
 row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_1", "ea.kick_p", "kick"],
-    x0=LANES["V2"] - 67.0)
+    x0=LANES["V2"] - 53.3)
 
 EA_TAIL = [
     ("ptap1", "GND"),
@@ -479,8 +485,8 @@ EA_TAIL = [
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
     ("ptap1", "GND"),
 ]
-row("ea_tail", EA_TAIL, ["GND", "ea.tail", "ea.tail_gate", "FB", "kick", "ea.kick_p", "cb.x", "cb.cggate", "V2"],
-    x0=LANES["V2"] - 44.0)
+row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate", "kick", "FB"],
+    x0=LANES["V2"] - 36.8)
 
 # The pair in two rows, ABBA over BAAB, with a dummy at each end and a tap between every two.
 PAIR_UNIT = ("nmosHV", 10, 5, 2)
@@ -493,7 +499,7 @@ for name, order in (("ea_pair_a", ["XDA1", "Xinp1", "Xinn1", "Xinn2", "Xinp2", "
     for device in order:
         nets = INP if device.startswith("Xinp") else INN if device.startswith("Xinn") else DUMMY
         items += [(device, *PAIR_UNIT, *nets), ("ptap1", "GND")]
-    row(name, items, ["GND", "ea.tail", "FB", "VREF", "ea.mirror", "V2"], x0=LANES["V2"] - 87.0)
+    row(name, items, ["V2", "ea.mirror", "ea.tail", "GND", "FB", "VREF"], x0=LANES["V2"] - 39.6)
 
 
 # Bias filter and sink gate lag
@@ -522,7 +528,8 @@ BUF_N = [
     ("XSNK_ff", "nmosHV", 2, 4, 1, "ff.pdiode", "NBIAS", "GND"),
     ("ptap1", "GND"),
 ]
-row("buf_n", BUF_N, ["GND", "buf.cg", "buf.sinkgate", "VOUT", "ff.gate", "ff.pg", "ff.local", "NBIAS", "ff.pdiode"])
+row("buf_n", BUF_N, ["GND", "buf.sinkgate", "NBIAS", "ff.pdiode", "ff.local", "ff.pg", "VOUT", "ff.gate", "buf.cg"],
+    x0=LANES["v1"] - 70.0)
 
 BUF_SOURCE = [
     ("ntap1", "VIN"),
@@ -543,7 +550,7 @@ PASS = [
     ("XPN", "pmosHV", 2, 4, 1, "buf.sinkgate", "PBIAS", "VIN"),
     ("ntap1", "VIN"),
 ]
-row("pass", PASS, ["VIN", "VOUT", "PBIAS", "buf.alive", "V2BUF", "GND", "buf.sinkgate", "v1"],
+row("pass", PASS, ["V2BUF", "VIN", "v1", "PBIAS", "VOUT", "buf.alive", "GND", "buf.sinkgate"],
     x0=LANES["v1"] - 75.0)
 
 # The follower, its clamp and the feed-forward bias each sit in an n-well on their own body.
@@ -567,8 +574,8 @@ BUF_WELLS = [
     ("XF", "pmos", 110, 0.3, 22, "buf.drain", "V2BUF", "v1", "v1"),
     ("ntap1", "v1"),
 ]
-row("buf_wells", BUF_WELLS, ["ff.local", "VOUT", "buf.drain", "v1", "ff.pg", "ff.gate", "ff.pdiode", "GND",
-                             "buf.cg", "V2BUF"], x0=LANES["v1"] - 86.0)
+row("buf_wells", BUF_WELLS, ["ff.local", "VOUT", "buf.drain", "v1", "V2BUF", "ff.pg", "ff.gate", "ff.pdiode",
+                             "GND", "buf.cg"], x0=LANES["v1"] - 86.0)
 
 
 # Capacitors, top plate first as in the schematic
@@ -584,7 +591,7 @@ LEFT_CAPS = [
 capacitors(LEFT_CAPS, -1.0, "right")
 
 # C2's bottom plate is VIN, so it shields V2 on the top plate from the substrate.
-capacitors([("XC2", 36.5, "V2", "VIN", "ea_mirror")], LANES["V2"] + 2.0, "left")
+capacitors([("XC2", 36.5, "V2", "VIN", "ea_mirror")], X_ROWS + 104.0, "left")
 capacitors([("XCB", 8.165, "buf.cg", "v1", "buf_source"), ("XCF", 11.55, "ff.gate", "v1", "buf_source")],
            LANES["v1"] + 2.0, "left")
 

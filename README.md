@@ -51,16 +51,18 @@ nothing is extracted yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wc
 | lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 1.02 V | ff_hot | met |
 
 The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`, which also
-lists what is not built yet (the core's layout and its kind analog configuration, the model and its
-bench, the datasheet, the layout and model faults). Only SIGNOFF PASS is signed off.
+lists what is not built yet (the model and its bench, the datasheet, the model fault). Only SIGNOFF
+PASS is signed off. The core's layout is judged extracted by `signoff/ldo_core.toml`; see
+`doc/core_layout.rst`.
 
 ## Set-up
 
 The project needs the machine's `signoff` command (the project's sign-off; read `signoff help`),
-ngspice 45 and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with pytest runs the tests.
+ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with pytest runs the tests.
 
     make sim     # the function bench at tt; prints VOUT at the end of each load segment
-    make test    # the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
+    make layout  # build/gds/ldo_core.gds from layout/ldo_core.py
+    make test    # the layout, the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
 
 `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs
 what the project uses and runs `make test`.
@@ -72,7 +74,12 @@ what the project uses and runs `make test`.
 - `benches/`: plain ngspice decks, one for each row; each includes `circuits/skoldo.spice` and prints
   the row's figure. `benches/blocks/` holds the block benches used while designing.
 - `signoff/`: `skoldo.limits.toml` (the specification's corners and rows, a locked copy),
-  `skoldo.toml` (cells, benches, the project's own row and the planted fault) and `pending`.
-- `tests/`: pytest checks on the project's files; `tests/faults/` holds the planted circuit fault.
-- `doc/`: `design_review.rst` (review faults and how each is covered) and `design_notes.rst` (each
-  design failure, its cause and fix, and the recorded runs).
+  `skoldo.toml` (cells, benches, the project's own row and the planted fault), `ldo_core.toml` (the
+  drawn core, judged extracted, with the planted layout fault) and `pending`.
+- `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells, and `plot.py`,
+  which draws `doc/ldo_core_layout.png`.
+- `tests/`: pytest checks on the project's files; `tests/faults/` holds the planted circuit and
+  layout faults.
+- `doc/`: `design_review.rst` (review faults and how each is covered), `design_notes.rst` (each
+  design failure, its cause and fix, and the recorded runs) and `core_layout.rst` (the core's
+  floorplan, matching and how to change a device).
