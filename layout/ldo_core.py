@@ -8,12 +8,12 @@ ly.dbu = 0.001
 top = ly.create_cell("ldo_core")
 
 LAYERS = {
-    "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
+    "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0),
     "Metal1": (8, 0), "Via1": (19, 0), "Metal2": (10, 0), "Via2": (29, 0),
     "Metal3": (30, 0), "Via3": (49, 0), "Metal4": (50, 0), "Via4": (66, 0),
     "Metal5": (67, 0), "TopVia1": (125, 0), "TopMetal1": (126, 0),
 }
-TEXT = {"Metal2": (10, 25), "Metal3": (30, 25)}
+LABEL = (30, 25)  # Metal3 text
 METALS = ["Metal1", "Metal2", "Metal3", "Metal4"]
 VIAS = ["Via1", "Via2", "Via3"]
 
@@ -604,7 +604,7 @@ for net, ys in lane_ys.items():
 
 for port in ["VIN", "VOUT", "VREF", "FB", "GND", "NBIAS", "PBIAS", "V2", "V2BUF"]:
     ys = lane_ys[port]
-    top.shapes(ly.layer(*TEXT["Metal3"])).insert(db.DText(port, db.DTrans(LANES[port], (min(ys) + max(ys)) / 2)))
+    top.shapes(ly.layer(*LABEL)).insert(db.DText(port, db.DTrans(LANES[port], (min(ys) + max(ys)) / 2)))
 
 
 # Check that no two nets touch or come closer than their spacing rule
