@@ -12,9 +12,9 @@ ILOAD vout 0 dc 1u
 
 * start-up latches in their running state: the operating point has a second solution with the
 * branch's start-up detector unlatched and V2 held at VIN, which the real start-up leaves behind
-.nodeset v(xdut.xcore.xcb.sense)={vdd} v(xdut.xcore.xcb.startup)=0 v(xdut.xcore.xcb.run)={vdd}
+.nodeset v(xcore.xcb.sense)={vdd} v(xcore.xcb.startup)=0 v(xcore.xcb.run)={vdd}
 
-* the output is pinned near 1.2 V for the first operating point, then let go in steps
+* a pin to 1.2 V guides the operating point (see the control section)
 RPIN vout vpin 1
 VPIN vpin 0 1.2
 
@@ -26,21 +26,28 @@ VZ v2buf v2 dc 0 ac 1
 IZ 0 v2 dc 0 ac 0
 
 * ngspice's own reltol for the operating points: with the 1e-4 that the transients need, Newton's
-* method failed at ss_cold and 1.5 V
-.option reltol=1e-3
+* method failed at ss_cold and 1.5 V. The absolute tolerances are tightened to the nA-level
+* branches: with the defaults, the extracted core's operating point at 2.2 V failed, or ended in a
+* state with VOUT near -1 V.
+.option reltol=1e-3 abstol=1e-14 vntol=1e-7
 
 .control
-* Each operating point starts from the last one. Found from scratch, it sometimes settled with the
-* pass device off and Mf feeding the load from below ground, a state the real start-up never reaches.
-op
-foreach r 1k 1meg 1g 1t 1e15
-  alter RPIN resistance = $r
-  op
-end
-
+* Each operating point starts from the last one. Found from scratch on the extracted core, it
+* failed at 2.2 V or landed in a false state with VOUT far from 1.2 V, which the real start-up never
+* reaches. So at each load the output is pinned to 1.2 V through 1 ohm first, then let go to a pin
+* of 1 Tohm or more, far above every impedance that the bench reads; where that lands away from
+* 1.2 V, the next larger pin is tried from the pinned state again. Both AC analyses start from it.
 foreach load 1u 3u 10u 30u 60u
   alter ILOAD dc = $load
-  op
+  foreach r 1e12 2e12 5e12
+    alter RPIN resistance = 1
+    op
+    alter RPIN resistance = $r
+    op
+    if abs(v(vout) - 1.2) < 0.1
+      break
+    end
+  end
   * refuse a wrong operating point rather than measure around it
   if abs(v(vout) - 1.2) > 0.1
     echo "operating point lost at $load"

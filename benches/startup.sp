@@ -31,11 +31,13 @@ meas tran peak_v max v(vout)
 let error_pct = abs(vat - vfinal)/vfinal*100
 print error_pct
 
+* The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
+* inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
 * time at which each large branch gate last enters 10 mV of its final value
-meas tran ngate_end find v(xdut.xcore.xcb.ngate) at=300u
-meas tran pgate_end find v(xdut.xcore.xcb.pgate) at=300u
-let ngate_dev = abs(v(xdut.xcore.xcb.ngate) - ngate_end)
-let pgate_dev = abs(v(xdut.xcore.xcb.pgate) - pgate_end)
+meas tran ngate_end find v(xdut.xcore.xcb_ngate) at=300u
+meas tran pgate_end find v(xdut.xcore.xcb_pgate) at=300u
+let ngate_dev = abs(v(xdut.xcore.xcb_ngate) - ngate_end)
+let pgate_dev = abs(v(xdut.xcore.xcb_pgate) - pgate_end)
 meas tran ngate_in when ngate_dev=0.01 cross=last
 meas tran pgate_in when pgate_dev=0.01 cross=last
 let ngate_arrival_us = ngate_in*1e6

@@ -1,16 +1,267 @@
 skoldo design notes
 ===================
 
-Each design failure met while building the first cut on transistors, its cause and its fix, and the
-runs that the design is recorded by. Every figure here is from the schematic (nothing is extracted
-yet). "Run" names a sign-off run or a bench run; block-level probing runs were scratch decks and are
-described, not committed.
+Each design failure met while building skoldo on transistors, its cause and its fix, the attempts
+on rows that stay missed, and the runs that the design is recorded by. Each figure says where it
+comes from: *extracted* means the drawn core (``layout/ldo_core.py``, capacitance only) inside the
+schematic of the bias core, the divider and the output capacitor, which are not drawn; *schematic*
+means every block from its hand-written netlist. signoff's tables call both "on the schematic",
+because the bias core, the divider and the output capacitor have no layout. Block probing runs were
+scratch decks; they are described here, not committed.
 
-Runs
-----
+Runs of the revised core
+------------------------
 
-Run A: ``signoff run signoff/skoldo.toml``, whole, 2026-12-23, on the circuits as committed with
-this file. Verdict SIGNOFF OPEN (all failures listed in ``signoff/pending``). Its figures are the
+Run D: ``signoff run signoff/skoldo.toml``, whole, 2026-12-23, on the files as committed with this
+text; extracted. Verdict SIGNOFF OPEN: what fails stands in ``signoff/pending``. Its figures are the
+README's table and the tables below.
+
+Run E: ``signoff run signoff/ldo_core.toml``, whole, 2026-12-23: DRC in the kit's KLayout deck, LVS,
+extraction, the psrr bench on the extracted core at every corner and input, and the planted layout
+fault. Verdict in the README.
+
+Run F: the crossings, ``signoff sim signoff/extra/crossings.toml BENCH --corner C`` for each bench
+and crossing corner, 2026-12-23, outside CI; extracted.
+
+Run S: ``signoff run signoff/skoldo.toml`` on the revised core before it was drawn, 2026-12-23;
+schematic, with estimated wire loads on the core's long nets. Kept for the comparison with run D.
+
+Headroom chain at 1.5 V and 60 uA (run D, regulation bench)
+-----------------------------------------------------------
+
+Read at the end of the regulation bench's 1.5 V, 60 uA plateau. The amplifier's output floor is its
+tail plus 4 Ut; V2 must clear it, and the common-gate device and the follower must keep their
+drain-source voltages.
+
+=========================================  ========  ========  ========
+Node or margin (extracted)                 ss_cold   tt        ff_hot
+=========================================  ========  ========  ========
+V1, the pass gate                          0.788 V   0.884 V   1.001 V
+V2, the amplifier's output                 0.477 V   0.641 V   0.839 V
+amplifier tail                             0.090 V   0.143 V   0.211 V
+4 Ut                                       0.094 V   0.103 V   0.118 V
+output floor (tail + 4 Ut)                 0.184 V   0.247 V   0.330 V
+V2 above the floor                         0.293 V   0.394 V   0.509 V
+x, the common-gate device's source         0.201 V   0.240 V   0.313 V
+common-gate drain-source (V2 - x)          0.276 V   0.401 V   0.526 V
+follower drain-source                      0.119 V   0.144 V   0.174 V
+regulation over the bench                  0.83 mV   0.75 mV   1.21 mV
+=========================================  ========  ========  ========
+
+The first circuit's V2 cleared its floor by 49 mV here (run A); the HV pair without cascodes gives
+0.29 V at ss_cold. The follower keeps 0.12 V at ss_cold, inside the rule of 0.1 to 1.2 V.
+
+Start-up (run D)
+----------------
+
+10 us input ramp, 1 uA load, bias core from zero; the error 50 us after the ramp, the output's peak,
+and when the branch's two large gates last enter 10 mV of their final level.
+
+=====================  ======  ========  ===============  ===============
+corner, input          error   peak      sink gate        source gate
+=====================  ======  ========  ===============  ===============
+tt, 1.5 V              4.90%   1.277 V   42.5 us          54.5 us
+tt, 2.2 V              4.30%   1.277 V   42.4 us          54.3 us
+ss_cold, 1.5 V         2.51%   1.284 V   55.4 us          68.0 us
+ss_cold, 2.2 V         1.96%   1.274 V   53.8 us          66.6 us
+ff_hot, 1.5 V          2.41%   1.288 V   27.6 us          38.1 us
+ff_hot, 2.2 V          1.38%   1.267 V   30.6 us          41.6 us
+=====================  ======  ========  ===============  ===============
+
+The start-up row (at most 5%) is met, but at tt, 1.5 V only by 0.1 point: the drawn core's wire
+capacitance slowed it from 2.65% at worst on the schematic (run S). The bias current 50 us after the
+ramp is 16.5 nA at worst (ss_cold, 1.5 V).
+
+Droop and release (run D)
+-------------------------
+
+=====================  ========  ==========
+corner, input          droop     overshoot
+=====================  ========  ==========
+tt, 1.5 V              126.9 mV  102.5 mV
+tt, 2.2 V              126.1 mV  101.9 mV
+ss_cold, 1.5 V         130.4 mV  103.8 mV
+ss_cold, 2.2 V         129.5 mV  103.0 mV
+ff_hot, 1.5 V          123.0 mV   99.9 mV
+ff_hot, 2.2 V          122.3 mV   99.4 mV
+=====================  ========  ==========
+
+LOOP_AND_PSRR
+
+Crossings (run F)
+-----------------
+
+CROSSINGS
+
+Design failures of the revised core
+-----------------------------------
+
+Numbering goes on from the first circuit's failures (1 to 17, below).
+
+18. The pair's drain-induced threshold shift.
+    Cause: at 40u/1u the HV pair's output conductance gave about 3 nS at V2, and V2's 1.3 V swing
+    over the corners and loads became a regulation error of several mV.
+    Fix: the pair at 40u/5u (four 10u/5u units a side); its lower threshold still holds the tail
+    near 90 mV at ss_cold.
+
+19. The mirror's pole near the main crossover.
+    Cause: a 1u/40u mirror matched better, but its gate put the pole close to the loop's crossover.
+    Fix: 1u/20u (two 1u/10u in series, inside the kit's fitted lengths); the pole sits near 190 kHz.
+
+20. False operating points in the AC benches.
+    Cause: the operating point has more than one solution: one with the branch's start-up latch
+    unlatched and V2 held at VIN, one with VOUT far from 1.2 V.
+    Fix: the psrr and loop benches set the latch's nodes to their running state, pin VOUT through
+    1 ohm first and then let it go to at least 1 Tohm; a run whose VOUT is not near 1.2 V fails.
+    On the extracted core this was not enough at 2.2 V (failure 32).
+
+21. x moved with NBIAS (K2).
+    Cause: the first circuit's gate stack for the common-gate device moved x, and V2 through Cc,
+    with NBIAS.
+    Fix: the gate from a long diode over a replica of the sink in triode, whose drain sits at a
+    quarter of the sink's saturation voltage; the diode, at 45 times the device's density, adds the
+    rest and 50 mV, so x follows the sink's saturation voltage. 2 pF from that gate to the sink's
+    gate (XCGC) keeps it quiet at 1 MHz and lifts it at start-up, where it had stayed low.
+
+22. The triode replica's size.
+    Fix: 0.6 of a sink string's W/L at 50 nA, eight 6u/10u units in series (XKN1 to XKN8), which
+    sets x's level over the corners (0.20 V at ss_cold, 0.31 V at ff_hot, run D).
+
+23. The common-gate device's width.
+    The plan's 20u/2u (N5) became 28u/2u in the branch's first cut, to keep it in weak inversion at
+    the full branch current; two fingers on one drain keep V2's junction at 13 fF.
+
+24. The branch's mismatch against the pair's tail (L1, K1).
+    Cause: the first cut's unit areas missed the plan's matching budget.
+    Fix: source 20 units of 8u/10u, sink 40 units of 12.5u/10u, replica 10 units at a quarter,
+    areas 1.55 times the first cut, drawn common-centroid with dummies. 30 samples at tt: every
+    sample within 1.191 to 1.218 V, sigma 6.2 mV (run D).
+
+25. The sink ahead of the source at start-up.
+    Cause: at start-up the sink's gate could run ahead of the source's, which pulls x and V2 down
+    before the source carries the branch.
+    Fix: the sink's gate follows ngate through a 0.3 Mohm rhigh (XRS), whose time constant is near
+    the P diode's; a moving ngate then opens no source-sink difference.
+
+26. pgate overshot while its start-up charge ran.
+    Cause: the charge stopped on a stack of four long copies of the P diode, which took 2 us to
+    pass its current, and the pull-down (XSPL 60u/1u, about 0.8 uA) ran on meanwhile.
+    Fix: a latch: sense starts low on 30 fF; a single 0.8u/10u copy lifts it once the diode carries
+    more than one N unit; two inverters give startup and run, and run gates the charges (XSSN,
+    XSPS) and a hold of V2 at VIN (XHV) until the source's gate has arrived. The pull-down is
+    20u/1u, about 0.3 uA, so that the copy can stop it near its level.
+
+27. ngate's settling after the charge (N3).
+    Cause: once the start-up charge stops, the sink's large gate settles only through the 25 nA
+    reference.
+    Fix: a 0.1 uA follower (XHLP, wide and short for a low source-gate voltage) holds ngate at the
+    reference's level.
+
+28. The bias core's start-up overshoot.
+    Cause: NBIAS carries about 2 pF and lags the P side by microseconds, so a stop taken from NBIAS
+    alone let the P diode reach 10 to 40 times its current.
+    Fix: a private copy of the P current stops the start-up device (XPSENSE, XNSD, XNFAST) as soon
+    as the P side carries about the leak, and sixteen P units charge NBIAS while it lags the P side
+    by more than four to one (XPLAG, XNLAG, XPBOOST, XNBOOST); 0.05 pF from VIN to the start-up gate.
+
+29. The detector's kick ended with NBIAS, not with FB.
+    Cause: with a single device on FB against a unit from NBIAS, which is highest at ss_cold, the
+    pull-down ran until VOUT was near 1.2 V and the output overshot; six units on x were needed for
+    the larger Cc.
+    Fix: the kick ends on a small pair against VREF (Xkick_det, Xkick_ref, their own tail Xkick_tail
+    from the filtered bias, a cascode Xkick_cas over the VREF side); the FB device has 13 times the
+    VREF device's W/L, so the kick ends with FB about 0.1 V under VREF, and VOUT coasts from there.
+    XKT mirrors the detector's diode 18 times onto x.
+
+30. 'timestep too small' in the start-up transient at ff_cold.
+    Cause: the latch's first inverter at 1u/1u flipped too fast for the simulator.
+    Fix: both inverters at 1u/4u.
+
+31. A false output error from the node shunts.
+    Cause: 100 Gohm from every node (rshunt) leaked about 1 nA from the branch's long series
+    strings, a false source-sink difference that moved VOUT by about 4 mV.
+    Fix: 10 Tohm.
+
+32. The extracted core's operating points at 2.2 V.
+    Cause: with the core extracted, Newton's method failed at 2.2 V (NaN on the amplifier's mirror
+    node), or a large jump of the pin (1 kohm to 1 Mohm) landed in a state with VOUT near -0.4 V
+    and Mf's gate below ground. Each operating point starts from the last one.
+    Fix: the AC benches tighten abstol to 1e-14 A and vntol to 1e-7 V (the branches are nA-level),
+    and let the pin go from 1 ohm straight to 1 Tohm, trying larger pins from the pinned state
+    where VOUT is not near 1.2 V.
+
+33. Mf's bias resistor loaded V1.
+    Cause: an rhigh at any value that puts the coupling corner under 50 kHz loads V1 with 55 to 60
+    fF through its capacitance to the substrate.
+    Fix: an LV PMOS pseudo-resistor of about 40 Mohm with under 1 fF (XR), its gate a fixed
+    source-gate voltage below local (XRP, XRS), and XK, which stops the gate 0.5 V below local and
+    keeps XR within its rating. This departs from the plan's rhigh.
+
+34. The follower's clamp after the hold-off (ldo_buf).
+    Cause: a larger coupling capacitor on the clamp's gate delayed the stack's settling after PBIAS
+    arrived, past the hold-off's release; with the follower off, nothing set its drain.
+    Fix: XCB of 0.1 pF, XL (a tenth of XS) to set the drain while the follower is off, and the
+    follower at 110u/0.3u in 5 um fingers, source-gate 0.32 V at ss_cold.
+
+Failures in drawing the core (``layout/ldo_core.py``)
+-----------------------------------------------------
+
+35. DRC: a tap's nBuLay outside its n-well's. Fix: the n-well grows around each tap.
+36. DRC: a gap beside a tap below the rule. Fix: the full gap beside every tap.
+37. DRC: Metal4 ending at its Via3. Fix: Metal4 runs past the via.
+38. DRC: capacitor tabs off the 5 nm grid. Fix: tab positions rounded to the grid.
+39. Supply rejection on the extracted core below the schematic's. Cause: V2's tracks ran over
+    other nets and V1's coupled nets beside nets held to GND. Fix: V2 gets its own lane over its own
+    drains; V2BUF, V1's coupled nets and V1 get lanes beside V1's capacitors; nets that follow VIN
+    are grouped away from nets held to GND.
+40. LVS after the start-up change. Cause: the layout kept the four-device copy and lacked run, the
+    second inverter, XHV and the kick's pair. Fix: the device tables follow the schematic.
+
+Rows still open
+---------------
+
+**Supply rejection and phase margin at 2.2 V on the extracted core** (rows psrr and pm; ldo_core's
+psrr). On the schematic both are met at every corner and input (run S: psrr 26.45 dB at ss_cold,
+1.5 V, to 31.6 dB at ff_hot; pm at least 51.5 deg). With the core extracted, the operating point
+that the AC analyses need fails at tt and ff_hot, 2.2 V: gmin and source stepping fail and
+ngspice's transient fallback ends on NaN at the amplifier's mirror node. Where it converges, the
+extracted figures are in the table above. Attempts, each run on the extracted core:
+
+1. The first circuit's procedure, the latch's nodes set to their running state and the pin let go
+   in steps of 1 kohm, 1 Mohm, 1 Gohm, 1 Tohm and 1e15 ohm: at ff_hot, 1.5 V the 1 Mohm and 1e15
+   ohm steps landed at VOUT = -0.37 V with Mf's gate below ground (psrr_db printed as 0); tt and
+   ff_hot, 2.2 V failed.
+2. abstol 1e-14 A and vntol 1e-7 V, the pin from 1 ohm straight to 1 Tohm, larger pins tried from
+   the pinned state again (as committed): every 1.5 V point and ss_cold, 2.2 V converge; tt and
+   ff_hot, 2.2 V still fail.
+3. VIN stepped from 1.5 V to 2.2 V in 0.1 V steps before the pin is let go (scratch deck, tt,
+   2.2 V): every op command converged (VOUT 1.19999 V), but the AC analysis's own operating point
+   failed.
+
+Also tried in scratch decks, not kept: ngspice's transient operating point (optran, 300 us at
+100 ns) converged at ss_cold, 1.5 V and ff_hot, 2.2 V (28.5 and 32.3 dB) and failed at tt, 2.2 V;
+with its supply ramp VOUT was not settled (1.16 to 1.27 V). A 1 GH inductor as the pin failed the
+first operating point. A load that cannot pull below ground (60 uA times tanh(VOUT/50 mV)) moved the
+false state to VOUT = 0.53 V. The rows stay pending with these figures.
+
+**Droop, stretch row** (100 mV). V2 must fall about 0.14 V at 60 uA, and the Miller path moves it
+by Cc against C2 plus its own capacitance. Attempts: the first circuit, 187 to 217 mV (run A); Cc of
+2 pF on the first circuit, 152 to 165 mV, with the inner loop at 44 deg; the revised core with Cc
+2.4 pF and C2 2 pF, 115.8 to 124.7 mV on the schematic (run S) and 122.3 to 130.4 mV extracted (run
+D). A larger Cc over C2 costs the inner loop's margin at 60 uA (K4), so the stretch row stays
+missed; it gates nothing.
+
+
+History of the first circuit
+----------------------------
+
+The first circuit (cascoded LV pair, weak-inversion branch, large follower and pass device) was
+recorded by these runs, all schematic, before the revised core replaced it.
+
+Runs of the first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Run A: ``signoff run signoff/skoldo.toml``, whole, 2026-12-23, on the first circuit. Verdict SIGNOFF OPEN (all failures listed in ``signoff/pending``). Its figures are the
 README's table.
 
 Run B: ``signoff sim signoff/skoldo.toml regulation --corner ss_cold``, 2026-12-23, the headroom case
@@ -64,8 +315,8 @@ ff_hot, 1.5 V          0.02%        1.338 V
 ff_hot, 2.2 V          0.17%        1.321 V
 =====================  ===========  ========
 
-Design failures
----------------
+Design failures of the first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 1. Feed-forward signal on the shared NBIAS.
    Cause: Mf's coupling capacitor from V1 pushed V1's signal through its 3 Mohm bias resistor into
@@ -194,8 +445,8 @@ Design failures
     the detector's reference from the unfiltered NBIAS, the tail filter alone shortened, and the
     start-up device at l=1u or 2u without the ramp coupling.
 
-Rows still missed
------------------
+Rows that the first circuit missed
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Supply rejection (row psrr): 13.6 to 19.1 dB (run A). With V2 held on VIN and VOUT held (a scratch run at
 tt, 1.8 V, 60 uA), the current that each block draws from V2 per volt of supply at 1 MHz is 1.9 uA
@@ -217,8 +468,8 @@ Output error under mismatch (row offset_sigma, stretch): 256 mV sigma (run A). T
 source and sink mismatch lands in V2 against a 20 nA tail (R4); its units are 4u/4u, far from the
 area that 0.3% matching needs, and several samples saturate the pair.
 
-Other open points
------------------
+Open points of the first circuit
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 - The bias core's start-up leak stack uses sg13_hv_pmos of l=100u, beyond the 10 um that the rest
   of the design keeps to (``bias_leak_length``).

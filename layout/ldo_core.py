@@ -247,7 +247,7 @@ LEFT_LANES = [
     ("cb.src1", "cb.src3"), ("cb.src2", "cb.src4"),
     ("cb.diode1", "cb.diode3"), ("cb.diode2", "cb.diode4"),
     "cb.pgate", "PBIAS", "VIN",
-    "GND", "NBIAS", "kick", "cb.startup", "cb.pdown", "cb.nref", "cb.dref", "cb.ngate", "cb.sgate",
+    "GND", "NBIAS", "kick", "cb.startup", "cb.run", "cb.pdown", "cb.nref", "cb.dref", "cb.ngate", "cb.sgate",
     ("cb.sink1", "cb.sink3", "cb.sink5", "cb.sink7", "cb.sink9"),
     ("cb.sink2", "cb.sink4", "cb.sink6", "cb.sink8"),
     ("cb.rep1", "cb.rep3", "cb.rep5", "cb.rep7", "cb.rep9"),
@@ -322,17 +322,18 @@ for index in reversed(range(len(SINK_ARRAY))):
 
 CB_N_BIAS = [
     ("ptap1", "GND"),
-    ("XSPL", "nmosHV", 60, 1, 4, "cb.pdown", "NBIAS", "GND"),
+    ("XSPL", "nmosHV", 20, 1, 2, "cb.pdown", "NBIAS", "GND"),
     ("ptap1", "GND"),
-    ("XIN", "nmosHV", 1, 1, 1, "cb.startup", "cb.sense", "GND"),
+    ("XIN", "nmosHV", 1, 4, 1, "cb.startup", "cb.sense", "GND"),
+    ("XIN2", "nmosHV", 1, 4, 1, "cb.run", "cb.startup", "GND"),
     ("ptap1", "GND"),
-    ("XKT", "nmosHV", 12, 4, 6, "cb.x", "kick", "GND"),
+    ("XKT", "nmosHV", 9, 1, 18, "cb.x", "kick", "GND"),
     ("ptap1", "GND"),
     ("XCGR", "nmosHV", 7, 2, 1, "cb.pgate", "cb.cggate", "cb.xrep"),
     ("ptap1", "GND"),
 ]
 row("cb_n_bias", CB_N_BIAS, ["GND", "cb.cggate", "cb.xrep", "cb.x", "kick", "NBIAS", "cb.pdown", "cb.startup",
-                             "cb.pgate", "cb.sense"])
+                             "cb.run", "cb.pgate", "cb.sense"])
 
 CB_N_REFERENCE = [
     ("ptap1", "GND"),
@@ -379,21 +380,17 @@ CB_P_VIN = [
     ("XGP1", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
     ("ntap1", "VIN"),
     ("XGP2", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
-    ("XSC1", "pmosHV", 4.2, 10, 1, "cb.sense", "cb.pgate", "cb.copy1"),
+    ("XSC1", "pmosHV", 0.8, 10, 1, "cb.sense", "cb.pgate", "VIN"),
     ("ntap1", "VIN"),
-    ("XSC2", "pmosHV", 4.2, 10, 1, "cb.copy1", "cb.pgate", "cb.copy2"),
+    ("XIP", "pmosHV", 1, 4, 1, "cb.startup", "cb.sense", "VIN"),
+    ("XIP2", "pmosHV", 1, 4, 1, "cb.run", "cb.startup", "VIN"),
     ("ntap1", "VIN"),
-    ("XSC3", "pmosHV", 4.2, 10, 1, "cb.copy2", "cb.pgate", "cb.copy3"),
-    ("ntap1", "VIN"),
-    ("XSC4", "pmosHV", 4.2, 10, 1, "cb.copy3", "cb.pgate", "VIN"),
-    ("ntap1", "VIN"),
-    ("XIP", "pmosHV", 1, 1, 1, "cb.startup", "cb.sense", "VIN"),
     ("XSLN", "pmosHV", 28, 0.5, 4, "cb.feedn", "PBIAS", "VIN"),
-    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.sense", "cb.feedn"),
+    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.run", "cb.feedn"),
     ("ntap1", "VIN"),
 ]
-row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "cb.copy1", "cb.copy2", "cb.copy3", "PBIAS",
-                           "cb.feedn", "cb.startup", "cb.nref", "cb.ngate", "cb.cggate"])
+row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "PBIAS", "cb.feedn", "cb.startup", "cb.run",
+                           "cb.nref", "cb.ngate", "cb.cggate"])
 
 # Each of these P devices has its body on its own node, so each has its own n-well and tap.
 CB_P_WELLS = [
@@ -404,9 +401,9 @@ CB_P_WELLS = [
     ("XHLP", "pmosHV", 20, 1, 2, "GND", "cb.dref", "cb.ngate", "cb.ngate"),
     ("gap", 4.5),
     ("ntap1", "cb.pgate"),
-    ("XSPS", "pmosHV", 4, 0.5, 1, "cb.pdown", "cb.sense", "cb.pgate", "cb.pgate"),
+    ("XSPS", "pmosHV", 4, 0.5, 1, "cb.pdown", "cb.run", "cb.pgate", "cb.pgate"),
 ]
-row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.ngate", "cb.pgate", "cb.dref", "GND", "cb.pdown", "cb.sense"])
+row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.ngate", "cb.pgate", "cb.dref", "GND", "cb.pdown", "cb.run"])
 
 
 # Current buffer: source and local P diode array
@@ -470,22 +467,28 @@ EA_MIRROR = [
     ("ntap1", "VIN"),
     ("XDM2", "pmosHV", 1, 10, 1, "VIN", "VIN", "VIN"),
     ("ntap1", "VIN"),
+    ("XHV", "pmosHV", 1, 0.5, 1, "V2", "cb.run", "VIN"),
+    ("ntap1", "VIN"),
 ]
-row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_1", "ea.kick_p", "kick"],
+row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_1", "ea.kick_p", "kick", "cb.run"],
     x0=LANES["V2"] - 53.3)
 
 EA_TAIL = [
     ("ptap1", "GND"),
     ("Xtail", "nmosHV", 2.65, 4, 1, "ea.tail", "ea.tail_gate", "GND"),
-    ("Xkick_n", "nmosHV", 2, 4, 1, "ea.kick_p", "ea.tail_gate", "GND"),
+    ("Xkick_n", "nmosHV", 1, 4, 1, "ea.kick_p", "ea.tail_gate", "GND"),
+    ("Xkick_tail", "nmosHV", 3, 4, 1, "ea.ktail", "ea.tail_gate", "GND"),
     ("ptap1", "GND"),
-    ("Xkick_dio", "nmosHV", 2, 4, 1, "kick", "kick", "GND"),
-    ("Xkick_det", "nmosHV", 8, 0.5, 4, "kick", "FB", "GND"),
+    ("Xkick_dio", "nmosHV", 0.5, 1, 1, "kick", "kick", "GND"),
+    ("Xkick_det", "nmosHV", 32, 0.5, 8, "kick", "FB", "ea.ktail"),
+    ("Xkick_ref", "nmosHV", 2.4, 0.5, 2, "ea.kdrain", "VREF", "ea.ktail"),
+    ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
     ("ptap1", "GND"),
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
     ("ptap1", "GND"),
 ]
-row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate", "kick", "FB"],
+row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate", "kick", "FB",
+                         "ea.ktail", "VREF", "ea.kdrain", "VIN"],
     x0=LANES["V2"] - 36.8)
 
 # The pair in two rows, ABBA over BAAB, with a dummy at each end and a tap between every two.
@@ -583,7 +586,7 @@ row("buf_wells", BUF_WELLS, ["ff.local", "VOUT", "buf.drain", "v1", "V2BUF", "ff
 LEFT_CAPS = [
     ("XCC", 40, "cb.x", "VOUT", "sink5"),
     ("XCGC", 36.5, "cb.cggate", "cb.sgate", "sink5"),
-    ("XSCC", 8.2, "cb.sense", "GND", "sink5"),
+    ("XSCC", 4.5, "cb.sense", "GND", "sink5"),
     ("XCPB", 36.5, "PBIAS", "VIN", "sink5"),
     ("Xtail_cap", 25.8, "ea.tail_gate", "GND", "sink5"),
     ("XCA", 11.5, "buf.alive", "GND", "sink5"),

@@ -14,16 +14,23 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
               │              │               │              │
          ┌────┴────┐    ┌────┴────┐     ┌────┴────┐    ┌────┴────┐
  VREF ──►│ ldo_ea  │ V2 │ ldo_buf │ V1  │ldo_pass │    │ldo_bias │─► NBIAS, PBIAS
- FB ────►│ pair +  ├─┬─►│follower ├─┬──►│   Mp    │    │beta-mul │
-         │cascodes,│ │  │ + clamp,│ │   └────┬────┘    └─────────┘
-         │C2, start│ │  │ hold-off│ │        │ VOUT
-         │-up det. │ │  └─────────┘ │        ├──────────┬────────────┬─────► load
-         └────┬────┘ │              │        │          │            │
+ FB ────►│ HV pair,├─┬─►│LV follo-├─┬──►│ Mp 300u │    │beta-mul,│
+         │ mirror, │ │  │wer,clamp│ │   │ /0.4u   │    │start-up │
+         │ C2 2 pF,│ │  │ hold-off│ │   └────┬────┘    └─────────┘
+         │kick pair│ │  └─────────┘ │        │ VOUT
+         └────┬────┘ │              │        ├──────────┬────────────┬─────► load
           kick│ ┌────┴─────┐        │   ┌────┴────┐ ┌───┴─────┐ ┌────┴──────┐
               └►│ ldo_cbuf │◄─ VOUT └──►│ ldo_ff  │ │ldo_cout │ │ldo_divider│─► FB
-                │ CG + Cc  │            │   Mf    │ │ 250 pF  │ │rhigh + MIM│
-                └──────────┘            └─────────┘ └─────────┘ └───────────┘
-        ldo_core = ldo_ea + ldo_cbuf + ldo_buf + ldo_ff + ldo_pass (the part to be drawn)
+                │CG, Cc 2.4│            │Mf, pseu-│ │ 250 pF  │ │rhigh + MIM│
+                │pF, strong│            │do-resis-│ └─────────┘ └───────────┘
+                │-inversion│            │tor bias │
+                │source and│            └─────────┘
+                │sink with │
+                │replica,  │
+                │start-up  │
+                │latch     │
+                └──────────┘
+        ldo_core = ldo_ea + ldo_cbuf + ldo_buf + ldo_ff + ldo_pass, drawn in layout/ldo_core.py
 ```
 
 ## Results
