@@ -11,7 +11,7 @@ seconds and writes ``build/gds/ldo_core.gds``, which is never committed. ``make 
 Floorplan
 ---------
 
-The core is 235 x 617 um. Its devices stand in one column of rows, from the sink array at the bottom
+The core is 236 x 615 um. Its devices stand in one column of rows, from the sink array at the bottom
 to the follower, the feed-forward devices and the pass device at the top. Every row has a channel of
 Metal2 tracks above it, one track a net. Each source or drain strip and each gate contact rises on a
 Metal1 stub to its net's track, so stubs and tracks of two nets never cross on one layer. Tracks reach

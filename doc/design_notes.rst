@@ -12,16 +12,16 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
-Run D: ``signoff run signoff/skoldo.toml``, whole, 2026-12-23, on the files as committed with this
-text; extracted. Verdict SIGNOFF OPEN: what fails stands in ``signoff/pending``. Its figures are the
-README's table and the tables below.
+Run D: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23 (22 minutes), which runs
+``signoff run signoff/skoldo.toml`` whole; extracted. Verdict SIGNOFF OPEN: what fails stands in
+``signoff/pending``. Its figures are the README's table and the tables below.
 
-Run E: ``signoff run signoff/ldo_core.toml``, whole, 2026-12-23: DRC in the kit's KLayout deck, LVS,
-extraction, the psrr bench on the extracted core at every corner and input, and the planted layout
-fault. Verdict in the README.
+Run E: the same ``.ci/run``'s ``signoff run signoff/ldo_core.toml``: DRC in the kit's KLayout deck,
+LVS, extraction, the psrr bench on the extracted core at every corner and input, and the planted
+layout fault. Verdict SIGNOFF OPEN: DRC, LVS, extraction and the fault pass; psrr is open.
 
-Run F: the crossings, ``signoff sim signoff/extra/crossings.toml BENCH --corner C`` for each bench
-and crossing corner, 2026-12-23, outside CI; extracted.
+Run F: the crossings, ``signoff sim signoff/extra/crossings.toml BENCH --corner C --samples 0`` for
+the start-up, droop and function benches at each crossing corner, 2026-12-23, outside CI; extracted.
 
 Run S: ``signoff run signoff/skoldo.toml`` on the revised core before it was drawn, 2026-12-23;
 schematic, with estimated wire loads on the core's long nets. Kept for the comparison with run D.
@@ -86,12 +86,69 @@ ff_hot, 1.5 V          123.0 mV   99.9 mV
 ff_hot, 2.2 V          122.3 mV   99.4 mV
 =====================  ========  ==========
 
-LOOP_AND_PSRR
+Loop and supply rejection (run D)
+---------------------------------
+
+Phase margin at 1, 3, 10, 30 and 60 uA (deg). A run with an ngspice error is void as a whole; the
+figures of void runs are printed for what they show, and are not judged.
+
+=====================  =====  =====  =====  =====  =====  =====================================
+corner, input          1 uA   3 uA   10 uA  30 uA  60 uA  run
+=====================  =====  =====  =====  =====  =====  =====================================
+tt, 1.5 V              60.1   76.5   80.1   70.5   60.2   complete
+tt, 2.2 V              59.9   76.4   80.1   70.6   60.2   void: two operating points failed
+ss_cold, 1.5 V         67.1   79.4   78.2   65.5   54.2   complete
+ss_cold, 2.2 V         67.0   79.4   78.3   65.7          void: operating point failed at 60 uA
+ff_hot, 1.5 V          50.4   68.7                        void: operating point lost at 10 uA
+ff_hot, 2.2 V          50.3                               void: operating points failed
+=====================  =====  =====  =====  =====  =====  =====================================
+
+Supply rejection at 1 MHz and 60 uA, with the pass gate's error split into V2 against VIN and V1
+against V2 (percent of the ripple):
+
+=====================  ========  ========  ========
+corner, input          psrr      V2 error  V1 error
+=====================  ========  ========  ========
+tt, 1.5 V              29.63 dB  3.37%     1.82%
+tt, 2.2 V              failed    -         -
+ss_cold, 1.5 V         28.68 dB  3.69%     2.21%
+ss_cold, 2.2 V         29.64 dB  3.12%     2.32%
+ff_hot, 1.5 V          30.74 dB  3.31%     1.32%
+ff_hot, 2.2 V          failed    -         -
+=====================  ========  ========  ========
+
+"failed": the operating point failed, so the run gave no value. ldo_core's configuration (run E)
+gives the same figures. Where measured, the extracted core keeps
+3.7 dB over 25 dB; the schematic (run S) gave 26.45 dB at worst, so the drawn wiring did not cost
+rejection.
+
 
 Crossings (run F)
 -----------------
 
-CROSSINGS
+The rows' benches at the crossings that the specification's ranges allow: ss_hot (ss, 70 C, wcs),
+ff_cold (ff, 0 C, bcs), ss_bcs (ss, 0 C, res and cap bcs) and ff_wcs (ff, 70 C, res and cap wcs),
+each at 1.5 and 2.2 V, one bench and corner at a time, without mismatch samples. Run: the start-up,
+droop and function benches. Not run, for want of time: loop, psrr, regulation, offset and stress at
+the crossings; they stand in ``signoff/pending`` as ``crossings_rest``.
+
+===============  ==============  =============  ============  ========  ==================
+crossing, input  start-up error  start-up peak  droop         release   function
+===============  ==============  =============  ============  ========  ==================
+ss_hot, 1.5 V    **5.18%**       1.266 V        **151.5 mV**  118.1 mV  1.2000 to 1.2009 V
+ss_hot, 2.2 V    4.34%           1.259 V        **150.8 mV**  117.6 mV  1.2000 to 1.2008 V
+ff_cold, 1.5 V   1.21%           1.290 V        105.0 mV      89.1 mV   1.2002 to 1.2008 V
+ff_cold, 2.2 V   0.51%           1.293 V        104.2 mV      88.5 mV   1.2001 to 1.2007 V
+ss_bcs, 1.5 V    3.20%           **1.331 V**    110.7 mV      91.9 mV   1.1997 to 1.2003 V
+ss_bcs, 2.2 V    2.51%           1.313 V        109.3 mV      90.9 mV   1.1997 to 1.2003 V
+ff_wcs, 1.5 V    **failed**      **failed**     147.3 mV      116.0 mV  1.2018 to 1.2030 V
+ff_wcs, 2.2 V    4.63%           1.271 V        146.6 mV      115.5 mV  1.2021 to 1.2032 V
+===============  ==============  =============  ============  ========  ==================
+
+Bold marks a miss. At ss_hot, 1.5 V the output is still 62 mV above its final level 50 us after the
+ramp, and droop passes 150 mV at ss_hot by up to 1.5 mV; at ss_bcs, 1.5 V the start-up peak reaches
+1.331 V against 1.32 V; at ff_wcs, 1.5 V the start-up bench's operating point failed. None of these
+was mended; each stands in ``signoff/pending`` with its figure.
 
 Design failures of the revised core
 -----------------------------------
@@ -446,7 +503,7 @@ Design failures of the first circuit
     start-up device at l=1u or 2u without the ramp coupling.
 
 Rows that the first circuit missed
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Supply rejection (row psrr): 13.6 to 19.1 dB (run A). With V2 held on VIN and VOUT held (a scratch run at
 tt, 1.8 V, 60 uA), the current that each block draws from V2 per volt of supply at 1 MHz is 1.9 uA

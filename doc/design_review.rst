@@ -3,8 +3,10 @@ skoldo design review
 
 The faults found in the plan by the reviews before any circuit was drawn, and the cases of a second
 review of the plan, each with its failing case, its severity, the fix or the reason for none, and the
-bench or run that covers it. "Result so far" is the schematic's, from the sign-off run named in
-``doc/design_notes.rst`` (section *Runs*); nothing here is from an extracted layout yet.
+bench or run that covers it. "Result so far" is from run D of ``doc/design_notes.rst`` (section
+*Runs of the revised core*): the drawn core extracted (capacitance only) inside the schematic of the
+bias core, the divider and the output capacitor, unless it names run S (the revised core on the
+schematic) or run A (the first circuit).
 
 First review (R1 to R8)
 -----------------------
@@ -26,14 +28,16 @@ First review (R1 to R8)
      - C2 from VIN to V2; the loop is broken at V2, where all three loops pass (double injection).
        The core brings V2 out as two pins for this.
      - loop bench, 1 to 60 uA, every corner, both input ends (row pm)
-     - met at every corner and load; lowest at 60 uA, ss_cold (see the run)
+     - 54.2 deg at worst where a run completed extracted (ss_cold, 1.5 V, 60 uA); not measured at 2.2 V, where the extracted
+       core's operating point fails (pending); at least 51.5 deg everywhere in run S
    * - R2
      - Supply rejection at 1 MHz had no mechanism: V2 followed a few percent of the ripple.
      - blocks psrr
      - C2 ties V2 to VIN; Mf couples from V1; every supply-side source rides on VIN
        (PBIAS bypass, local P diodes)
      - psrr bench at 60 uA, every corner, both input ends (row psrr)
-     - missed: 13.6 to 19.1 dB; pending with its cause
+     - 28.68 dB at worst where measured extracted (ss_cold, 1.5 V); not measured at tt and ff_hot,
+       2.2 V (operating point, pending); 26.45 to 31.6 dB everywhere in run S; 13.6 dB in run A
    * - R3
      - The divider's rhigh capacitance puts a pole at 170 to 335 kHz behind 3 Mohm.
      - costs margin
@@ -45,9 +49,10 @@ First review (R1 to R8)
      - The current buffer's source and sink mismatch lands in V2, and the pair nulls it; at a branch
        twenty or more times the tail this is many mV at VOUT.
      - costs margin
-     - not done yet: the branch units are 4u/4u, far from the thousands of um2 that 0.3% needs
-     - offset bench, 30 samples (row offset_sigma, stretch)
-     - missed by far (stretch); pending with its cause
+     - strong-inversion source, sink and 1:4 replica of 12.5u/10u and 8u/10u units, drawn
+       common-centroid with dummies
+     - offset bench, 30 samples (row offset_sigma, stretch); own row function_mismatch
+     - met: sigma 6.21 mV against the 8 mV stretch; 256 mV in run A
    * - R5
      - The LV input pair is overstressed when the loop is out of balance at 2.2 V.
      - blocks the device rule
@@ -62,21 +67,21 @@ First review (R1 to R8)
      - blocks the device rule
      - the clamp's gate hangs from V1 on a diode stack with its own sink
      - stress bench; regulation bench at ss_cold, 1.5 V, 60 uA (follower drain-source voltage)
-     - met; follower drain-source 0.21 V at ss_cold, 1.5 V, 60 uA
+     - met; lv_stress 0.64 V at worst; follower drain-source 0.12 V at ss_cold, 1.5 V, 60 uA
    * - R7
      - The amplifier's output floor against V2 at ss_cold, 1.5 V, 60 uA.
      - blocks regulation
      - the floor counted with 4 Ut and the cascode; the replica's lift set between the pair's drain
        headroom and V2's clearance
      - regulation bench, every corner; operating point recorded at ss_cold, 1.5 V, 60 uA
-     - regulation met; V2 clears the floor by 45 mV against the 50 mV rule (pending)
+     - met: V2 clears the floor by 0.29 V at ss_cold, 1.5 V, 60 uA; regulation 1.21 mV at worst
    * - R8
      - The start-up bench could not see a dead start-up device.
      - latent start-up failure
      - the startup bench adds a case with VIN up and the bias core held at zero; a disconnected
        start-up device is a planted circuit fault
      - startup bench (rows startup, bias_start); the fault must fail spec:bias_start
-     - bias_start met at every corner; the fault is caught
+     - bias_start met, 16.5 nA at worst; the fault is caught
 
 Second review of the plan (cases 1 to 4)
 ----------------------------------------
@@ -99,7 +104,7 @@ Second review of the plan (cases 1 to 4)
      - not fixed: the gate-error budget is to be derived again with both poles, and C2's ratio, Cc
        and the branch currents set from it
      - psrr bench (row psrr)
-     - held: 13.6 to 19.1 dB on the schematic; still open, listed in signoff/pending
+     - the revised plan's budget with both poles; psrr as in R2
    * - 2
      - The inner-loop rule "crossover at most half the sum of the poles" is a 6 dB gain margin, not
        45 degrees of phase margin.
@@ -107,8 +112,7 @@ Second review of the plan (cases 1 to 4)
      - the rule is replaced by the loop bench's own margin at every load; Cc, C2 and the branch
        current were chosen together: Cc 1.5 pF, C2 2 pF, branch 0.6 uA
      - loop bench (row pm), droop bench (row droop)
-     - held: pm now met (54.9 deg at worst); droop missed (187 to 217 mV), listed in
-       signoff/pending
+     - pm as in R1; droop met, 130.4 mV at worst (stretch 100 mV missed, pending)
    * - 3
      - The tail current over Cc limits VOUT's slew at start-up, so the output misses 50 us.
      - blocks startup
@@ -116,15 +120,15 @@ Second review of the plan (cases 1 to 4)
        while FB is well below NBIAS, fading as FB nears it; V1 and V2 are held at VIN until the
        bias core runs; the bias core starts during the ramp
      - startup bench (row startup), with the output's peak printed
-     - held, fixed: start-up met at every corner and input, 3.4% at worst (ss_cold, 1.5 V), peak
-       at most 1.34 V
+     - met: 4.90% at worst (tt, 1.5 V), peak 1.288 V
    * - 4
      - Phase margin and supply rejection are required extracted, but only the schematic is judged.
      - ships below the main figure
      - a kind analog configuration for ldo_core that runs the loop and psrr benches with the
        extracted core inside skoldo, at the same limits and corners
-     - not built yet
-     - listed in signoff/pending (core_layout, core_analog_configuration)
+     - signoff/ldo_core.toml: the drawn core, DRC, LVS, extraction and psrr extracted; skoldo.toml
+       runs every row on the extracted core
+     - built; ldo_core's psrr as in R2 (run E)
 
 Review of the first circuit (L1 to L7) and of its repairs (K1 to K5)
 --------------------------------------------------------------------
@@ -150,7 +154,7 @@ of their figures are from the schematic.
      - strong-inversion source, sink and 1:4 replica, sized with the matching budget of the
        revised plan and drawn common-centroid
      - own row function_mismatch (30 samples at tt within 1.164 to 1.236 V); offset_sigma (stretch)
-     - pending
+     - met: all 30 samples within 1.191 to 1.218 V; offset sigma 6.21 mV
    * - L2
      - Supply rejection 13.6 to 19.1 dB: V2's error against VIN is 12 to 23% and V1's against V2
        5 to 8%; at ss_cold V2 sits on the cascoded amplifier's output floor.
@@ -158,21 +162,22 @@ of their figures are from the schematic.
      - HV pair without cascodes (floor near 0.2 V), a smaller follower and pass device, and the
        gate-error budget of the revised plan
      - psrr bench, with both errors printed; the extracted core
-     - pending
+     - as in R2; where measured, V2's error against VIN is 3.1 to 3.7% and V1's against V2 1.3 to
+       2.3% at 1 MHz
    * - L3
      - Droop 187 to 217 mV: V2 must fall about 0.14 V and moves by Cc over C2 plus its own
        capacitance (0.64).
      - blocks droop
      - Cc over C2 of 1.2 with V2's own capacitance held to 50 fF, budgeted with the inner loop
      - droop bench (droop, droop_stretch)
-     - pending
+     - met: 122.3 to 130.4 mV (the 100 mV stretch missed, pending)
    * - L4
      - The start-up peak (1.34 V) and the release overshoot (1.36 V) exceed 1.32 V, the top of the
        range at which 1.2 V standard cells are characterised.
      - risk to the load
      - both printed and held as own rows
      - own rows startup_peak (at most 1.32 V) and release_overshoot (at most 120 mV)
-     - pending
+     - met: start-up peak 1.288 V at worst, release overshoot 103.8 mV at worst
    * - L5
      - The DC operating point fails at ss, 0 C, 1.5 V without the 100 Gohm shunts, and a second
        solution has the pass device off.
@@ -192,14 +197,14 @@ of their figures are from the schematic.
      - latent start-up failure
      - a leak of devices within the fitted range
      - startup bench (startup, bias_start)
-     - pending
+     - met: the leak is 40 devices of 0.3u/10u; bias_start 16.5 nA at worst
    * - K1
      - Current and matching compete: a 1:1 replica costs 0.6 uA, a 1:3 replica of small area
        matches to only 0.30%.
      - blocks iq or function under mismatch
      - 1:4 replica with the areas of the revised plan's matching budget, both numbers written
      - iq row; function_mismatch
-     - pending
+     - met: iq 2.399 uA at tt; function_mismatch met (L1)
    * - K2
      - A smaller follower lowers V2, and the common-gate device's gate stack moves x with NBIAS, so
        the device falls to 2 Ut and conducts 4 uS from V2 to x against C2's 12.6 uS.
@@ -207,7 +212,7 @@ of their figures are from the schematic.
      - the common-gate gate from a strong-inversion replica of the sink, so x follows the sink's
        saturation voltage; every later drop of V2 counted at ss_cold, 1.5 V, 60 uA
      - regulation bench's headroom chain with x and the common-gate device's drain-source voltage
-     - pending
+     - met: x 0.20 V and the common-gate drain-source 0.28 V at ss_cold, 1.5 V, 60 uA
    * - K3
      - V1's share of the gate error is omega Cgd / gm_f, in quadrature with V2's; with the first
        follower and pass device it alone leaves about 26 dB at ff_hot.
@@ -215,7 +220,7 @@ of their figures are from the schematic.
      - a third of the pass device's width at its shortest length, and the budget set from what
        25 dB needs at each corner
      - psrr bench with both errors printed
-     - pending
+     - V1's share 1.3 to 2.3% at 1 MHz where measured; psrr as in R2
    * - K4
      - Cc near C2 with V2's capacitance at 0.1 pF gives the droop ratio but about 43 deg at 60 uA,
        ss_cold.
@@ -223,7 +228,7 @@ of their figures are from the schematic.
      - droop and the inner loop budgeted together (C2 2 pF, Cc 2.4 pF, common-gate pole near
        1.6 MHz with the smaller pass device's follower pole near 6 MHz)
      - loop bench at 60 uA; droop bench
-     - pending
+     - droop met (130.4 mV at worst); pm as in R1
    * - K5
      - Strong-inversion gates of thousands of um2 hold 12 to 20 pF and take 87 to 260 us to charge
        from a 25 to 50 nA diode.
@@ -231,7 +236,8 @@ of their figures are from the schematic.
      - a start-up charge on both gates that stops when the replica carries its current, the
        source's gate no later than the sink's
      - startup bench, with each gate's arrival printed
-     - pending
+     - met: the sink's gate arrives 27.6 to 55.4 us and the source's 38.1 to 68.0 us after the input
+       starts; start-up 4.90% at worst
 
 Review of the revised core plan (N1 to N5)
 ------------------------------------------
@@ -259,7 +265,7 @@ corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in t
        the quadrature part counted with its sign, where the common-gate device's output
        conductance offsets V1's lag
      - psrr bench at every corner and at ff, 70 C, 1.5 V (crossings)
-     - pending
+     - psrr as in R2; the crossings in run F
    * - N2
      - The follower's n-well sits on V1, and its junction to the substrate (20 to 25 fF, which the
        kit's models leave out) was not in C1g.
@@ -267,7 +273,7 @@ corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in t
      - the well counted in C1g (95 fF); carried in V1's wire-load estimate until the core is drawn,
        and checked in the extracted netlist
      - psrr bench; extracted core
-     - pending
+     - the follower's well is in the extracted netlist; psrr as in R2
    * - N3
      - Once the start-up charge stops, the sink's 29 pF gate settles only through the 25 nA
        reference diode (tau 129 us), and the pair can absorb only its tail's worth of branch error.
@@ -275,7 +281,7 @@ corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in t
      - the sink's shared gate driven by a low-impedance helper of about 0.1 uA (near 10 us), with
        the start-up charge handing over to it
      - startup bench at every corner and at the crossings, each gate's arrival printed
-     - pending
+     - met: start-up as in K5
    * - N4
      - The pair's tail is 72 mV at ss_cold for 20u/1u at 12.5 nA, not 0.11 V, so the tail sink sees
        3.1 Ut and gives 23 nA of 25.
@@ -284,14 +290,15 @@ corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in t
        drain-induced threshold shift turns V2's 1.3 V swing into regulation error; the amplifier's
        block bench prints the tail's voltage and current at ss, 0 C
      - amplifier block bench; regulation bench
-     - pending
+     - met: tail 90 mV at ss_cold, 1.5 V, 60 uA; regulation 1.21 mV at worst
    * - N5
      - The 40u/2u common-gate device's drain carries 28 fF (overlap 15.7 fF and junction 12.6 fF),
        not 19 fF, which takes Cv2 over its 50 fF.
      - costs margin
      - common-gate device narrowed to 20u/2u (its pole has room), Cv2 recounted
      - psrr bench, V2 error printed at ff_hot
-     - pending
+     - the common-gate device is 28u/2u in two fingers on one drain (design failure 23); V2's error
+       at 1 MHz 3.3% at ff_hot, 1.5 V
 
 Found sound in that review: the pass device's and the follower's gate voltages and
 transconductances at ss_cold and ff_hot, the common-gate device's output conductance at 0.23 V

@@ -35,32 +35,41 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
 
 ## Results
 
-From the last whole sign-off run, `signoff run signoff/skoldo.toml` of 2026-12-23 (recorded in
-`doc/design_notes.rst`, section Runs). Every figure is from the **schematic** (hand-written SPICE with
-the kit's devices, junctions from the kit's defaults, estimated wire loads on the core's long nets);
-nothing is extracted yet. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff,
-2.2 V, 70 C, bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
+From run D in `doc/design_notes.rst` (section Runs of the revised core): `make test` on a clean
+clone, 2026-12-23, which runs `signoff run signoff/ldo_core.toml` and `signoff run
+signoff/skoldo.toml` whole. Every figure is **extracted**: the drawn core (`layout/ldo_core.py`,
+capacitance only) inside the schematic of the bias core, the divider and the output capacitor,
+which are not drawn. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V,
+70 C, bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
 
-| Row | Limit | Worst (schematic) | Where | Status |
+| Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
-| function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.1950 to 1.1993 V | tt | met |
-| function, every corner, both inputs | 1.164 to 1.236 V | 1.1934 to 1.2069 V | ss_cold and ff_hot, 1.5 V | met |
-| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 54.9 deg | ff_hot, 2.2 V, 1 uA | met |
-| iq, no load, 1.8 V | at most 2.5 uA | 2.424 uA | tt | met |
-| psrr, 1 MHz, 60 uA | at least 25 dB | 13.6 dB | ss_cold, 1.5 V | missed (pending) |
-| droop, 1 to 60 uA in 5 us | at most 150 mV | 217 mV | ss_cold, 1.5 V | missed (pending) |
-| droop_stretch | at most 100 mV | 217 mV | ss_cold, 1.5 V | missed (stretch) |
-| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 8.3 mV | ff_hot | met |
-| startup, error 50 us after a 10 us ramp | at most 5 % | 3.4 % | ss_cold, 1.5 V | met |
-| bias_start, bias current 50 us after the ramp | at least 5 nA | 17.4 nA | ss_cold, 2.2 V | met |
-| offset_sigma, 30 mismatch samples | at most 8 mV | 256 mV | tt | missed (stretch) |
+| function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.2000 to 1.2007 V | tt | met |
+| function, every corner, both inputs | 1.164 to 1.236 V | 1.1995 to 1.2026 V | ss_cold 1.5 V, ff_hot 2.2 V | met |
+| function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1908 to 1.2180 V | tt | met |
+| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 54.2 deg where a run completed | ss_cold, 1.5 V, 60 uA | not measured at 2.2 V and at ff_hot (pending) |
+| iq, no load, 1.8 V | at most 2.5 uA | 2.399 uA | tt | met |
+| psrr, 1 MHz, 60 uA | at least 25 dB | 28.68 dB where measured | ss_cold, 1.5 V | not measured at tt and ff_hot, 2.2 V (pending) |
+| droop, 1 to 60 uA in 5 us | at most 150 mV | 130.4 mV | ss_cold, 1.5 V | met |
+| droop_stretch | at most 100 mV | 130.4 mV | ss_cold, 1.5 V | missed (stretch, pending) |
+| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 103.8 mV | ss_cold, 1.5 V | met |
+| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.21 mV | ff_hot | met |
+| startup, error 50 us after a 10 us ramp | at most 5 % | 4.90 % | tt, 1.5 V | met |
+| startup_peak (own row) | at most 1.32 V | 1.288 V | ff_hot, 1.5 V | met |
+| bias_start, bias current 50 us after the ramp | at least 5 nA | 16.5 nA | ss_cold, 1.5 V | met |
+| offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 6.21 mV | tt | met |
+| lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 0.64 V | ss_cold | met |
 | model_psrr | at most 3 dB | not built | | pending |
-| lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 1.02 V | ff_hot | met |
 
-The verdict of that run is SIGNOFF OPEN: everything that fails stands in `signoff/pending`, which also
-lists what is not built yet (the model and its bench, the datasheet, the model fault). Only SIGNOFF
-PASS is signed off. The core's layout is judged extracted by `signoff/ldo_core.toml`; see
-`doc/core_layout.rst`.
+On the schematic (run S) psrr is 26.45 to 31.6 dB and pm at least 51.5 deg at every corner and
+input; on the extracted core the AC analyses' operating point fails at 2.2 V (design notes, failure
+32 and Rows still open). The verdict of skoldo's run is SIGNOFF OPEN: everything that fails stands in
+`signoff/pending`, which also lists what is not built yet (the model and its bench, the datasheet,
+the model fault). Only SIGNOFF PASS is signed off. `signoff/ldo_core.toml` judges the drawn core
+alone: DRC in the kit's KLayout deck, LVS, extraction, psrr extracted and the planted layout fault;
+its verdict in run D is SIGNOFF OPEN, with DRC, LVS, extraction and the fault passed and psrr open as above. The floorplan and its matching are in `doc/core_layout.rst`.
+
+![ldo_core layout](doc/ldo_core_layout.png)
 
 ## Set-up
 
@@ -80,9 +89,11 @@ what the project uses and runs `make test`.
   the device; `skoldo.spice` is the top (VIN VOUT VREF GND).
 - `benches/`: plain ngspice decks, one for each row; each includes `circuits/skoldo.spice` and prints
   the row's figure. `benches/blocks/` holds the block benches used while designing.
-- `signoff/`: `skoldo.limits.toml` (the specification's corners and rows, a locked copy),
-  `skoldo.toml` (cells, benches, the project's own row and the planted fault), `ldo_core.toml` (the
-  drawn core, judged extracted, with the planted layout fault) and `pending`.
+- `signoff/`: `skoldo.limits.toml` and `ldo_core.limits.toml` (the specification's corners and
+  rows, locked copies), `skoldo.toml` (cells, the core's layout, benches, the project's own rows and
+  the planted circuit fault), `ldo_core.toml` (the drawn core, judged extracted, with the planted
+  layout fault), `extra/crossings.toml` (the crossings of the specification's ranges, run by hand
+  outside CI) and `pending`.
 - `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells, and `plot.py`,
   which draws `doc/ldo_core_layout.png`.
 - `tests/`: pytest checks on the project's files; `tests/faults/` holds the planted circuit and
