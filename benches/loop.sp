@@ -10,13 +10,10 @@ RREF refs vref 100k
 CREF vref 0 1p
 ILOAD vout 0 dc 1u
 
-* start-up latches in their running state: the operating point has a second solution with the
-* branch's start-up detector unlatched and V2 held at VIN, which the real start-up leaves behind
-.nodeset v(xcore.xcb.sense)={vdd} v(xcore.xcb.startup)=0 v(xcore.xcb.run)={vdd}
-
-* a pin to 1.2 V guides the operating point (see the control section)
-RPIN vout vpin 1
-VPIN vpin 0 1.2
+* the output regulating and the start-up latches in their running state: the operating point has a
+* second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
+* start-up leaves behind
+.nodeset v(vout)=1.2 v(fb)=0.6 v(xcore.xcb.sense)={vdd} v(xcore.xcb.startup)=0 v(xcore.xcb.run)={vdd}
 
 XCORE vin vout vref fb 0 nbias pbias v2 v2buf ldo_core
 XBIAS vin 0 nbias pbias ldo_bias
@@ -25,45 +22,55 @@ XCOUT vout 0 ldo_cout
 VZ v2buf v2 dc 0 ac 1
 IZ 0 v2 dc 0 ac 0
 
+* A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
+* 10 Mohm, gmin stepping failed at some corner and load. Its 10 nS is a 3000th of the output's
+* admittance at the lowest unity-gain crossing (250 pF at 20 kHz, 31 uS), and it carries under
+* 30 pA at the operating point, against a load of 1 uA or more.
+RPIN vout vpin 100meg
+VPIN vpin 0 1.2
+
 * ngspice's own reltol for the operating points: with the 1e-4 that the transients need, Newton's
 * method failed at ss_cold and 1.5 V. The absolute tolerances are tightened to the nA-level
-* branches: with the defaults, the extracted core's operating point at 2.2 V failed, or ended in a
-* state with VOUT near -1 V.
-.option reltol=1e-3 abstol=1e-14 vntol=1e-7
+* branches, and longer iteration limits and gmin steps of 3 rather than 10 let gmin stepping
+* converge. Where it failed, ngspice fell back to a 10 us transient, whose end is no operating point
+* (VOUT below ground with the load's current). keepopinfo keeps each AC analysis's own operating
+* point as a plot, so the guard reads the point that the AC is taken at.
+.option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 keepopinfo
 
 .control
-* Each operating point starts from the last one. Found from scratch on the extracted core, it
-* failed at 2.2 V or landed in a false state with VOUT far from 1.2 V, which the real start-up never
-* reaches. So at each load the output is pinned to 1.2 V through 1 ohm first, then let go to a pin
-* of 1 Tohm or more, far above every impedance that the bench reads; where that lands away from
-* 1.2 V, the next larger pin is tried from the pinned state again. Both AC analyses start from it.
+* Refuse an operating point that is not the regulating one rather than measure around it. The
+* divider's DC ratio is one half within microvolts; the transient fallback's ends that were seen
+* left FB 60 mV off it. Called in the AC analysis's own operating point plot.
+define far_from_regulation(vo, fbv) abs(vo - 1.2) > 0.1 or abs(fbv - vo/2) > 1m
+
 foreach load 1u 3u 10u 30u 60u
   alter ILOAD dc = $load
-  foreach r 1e12 2e12 5e12
-    alter RPIN resistance = 1
-    op
-    alter RPIN resistance = $r
-    op
-    if abs(v(vout) - 1.2) < 0.1
-      break
-    end
-  end
-  * refuse a wrong operating point rather than measure around it
-  if abs(v(vout) - 1.2) > 0.1
-    echo "operating point lost at $load"
-    quit 1
-  end
 
   * voltage injection
   alter VZ acmag = 1
   alter IZ acmag = 0
   ac dec 40 10 100meg
   set vplot = $curplot
+  setplot previous
+  if far_from_regulation(v(vout), v(fb))
+    echo "operating point lost at $load"
+    print v(vout) v(fb)
+    quit 1
+  end
+  setplot $vplot
 
   * current injection
   alter VZ acmag = 0
   alter IZ acmag = 1
   ac dec 40 10 100meg
+  set iplot = $curplot
+  setplot previous
+  if far_from_regulation(v(vout), v(fb))
+    echo "operating point lost at $load"
+    print v(vout) v(fb)
+    quit 1
+  end
+  setplot $iplot
 
   * return ratio from the two injections
   let tv = -{$vplot}.v(v2)/{$vplot}.v(v2buf)

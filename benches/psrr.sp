@@ -12,47 +12,43 @@ XDUT vin vout vref 0 skoldo
 
 * The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
 * inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
-* start-up latches in their running state: the operating point has a second solution with the
-* branch's start-up detector unlatched and V2 held at VIN, which the real start-up leaves behind
-.nodeset v(xdut.xcore.xcb_sense)={vdd} v(xdut.xcore.xcb_startup)=0 v(xdut.xcore.xcb_run)={vdd}
+* the output regulating and the start-up latches in their running state: the operating point has a
+* second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
+* start-up leaves behind
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.xcb_sense)={vdd} v(xdut.xcore.xcb_startup)=0 v(xdut.xcore.xcb_run)={vdd}
 
-* a pin to 1.2 V guides the operating point (see the control section)
-RPIN vout vpin 1
+* A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
+* 10 Mohm, gmin stepping failed at some corner and load (loop bench). Its 10 nS is a 150,000th of
+* the output capacitor's admittance at 1 MHz and a 300th of it at 1 kHz, the sweep's lowest
+* frequency, and it carries under 30 pA at the operating point, against the load's 60 uA.
+RPIN vout vpin 100meg
 VPIN vpin 0 1.2
 
 * ngspice's own reltol for the operating points: with the 1e-4 that the transients need, Newton's
 * method failed at ss_cold and 1.5 V. The absolute tolerances are tightened to the nA-level
-* branches: with the defaults, the extracted core's operating point at 2.2 V failed, or ended in a
-* state with VOUT near -1 V.
-.option reltol=1e-3 abstol=1e-14 vntol=1e-7
+* branches, and longer iteration limits and gmin steps of 3 rather than 10 let gmin stepping
+* converge. Where it failed, ngspice fell back to a 10 us transient, whose end is no operating point
+* (VOUT below ground with the load's current). keepopinfo keeps each AC analysis's own operating
+* point as a plot, so the guard reads the point that the AC is taken at.
+.option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 keepopinfo
 
 .control
-* Each operating point starts from the last one. Found from scratch on the extracted core, it
-* failed at 2.2 V or landed in a false state with VOUT far from 1.2 V, which the real start-up never
-* reaches. So the output is pinned to 1.2 V through 1 ohm first, then let go to a pin of 1 Tohm or
-* more, far above every impedance that the bench reads; where that lands away from 1.2 V, the next
-* larger pin is tried from the pinned state again. The AC analysis starts from the last one.
-foreach r 1e12 2e12 5e12
-  alter RPIN resistance = 1
-  op
-  alter RPIN resistance = $r
-  op
-  let pin_ohm = $r
-  if abs(v(vout) - 1.2) < 0.1
-    break
-  end
-end
-print pin_ohm
-let vout_op = v(vout)
-print vout_op
+ac dec 20 1k 10meg
+set acplot = $curplot
 
-* refuse a wrong operating point rather than measure around it
-if abs(vout_op - 1.2) > 0.1
+* Refuse an operating point that is not the regulating one rather than measure around it. The
+* divider's DC ratio is one half within microvolts; the transient fallback's ends that were seen
+* left FB 60 mV off it.
+setplot previous
+let vout_op = v(vout)
+let fb_err_mv = (v(xdut.fb) - v(vout)/2)*1000
+print vout_op fb_err_mv
+if abs(vout_op - 1.2) > 0.1 or abs(fb_err_mv) > 1
   echo "psrr_db = 0"
   quit 1
 end
+setplot $acplot
 
-ac dec 20 1k 10meg
 let rejection = -vdb(vout)
 meas ac psrr_db find rejection at=1meg
 meas ac psrr_100k_db find rejection at=100k
