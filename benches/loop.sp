@@ -38,39 +38,57 @@ VPIN vpin 0 1.2
 .option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 keepopinfo
 
 .control
-* Refuse an operating point that is not the regulating one rather than measure around it. The
-* divider's DC ratio is one half within microvolts; the transient fallback's ends that were seen
-* left FB 60 mV off it. Called in the AC analysis's own operating point plot.
-define far_from_regulation(vo, fbv) abs(vo - 1.2) > 0.1 or abs(fbv - vo/2) > 1m
+* Operating points are tried in this order until the guard accepts one: gmin steps of 3, 2 and 1.5
+* with the 100 Mohm pin, 3 with 10 Mohm, 1.2 with 100 Mohm. Which of them converges changes with
+* the corner, the load and any change of the drawn core (design notes, failure 44), so the bench
+* does not rely on one. Each attempt is the pair of AC analyses itself, and the guard reads each
+* one's own operating point. It refuses an operating point that is not the regulating one rather
+* than measure around it: the divider's DC ratio is one half within microvolts, and the transient
+* fallback's ends that were seen left FB 60 mV off it.
+define at_regulation(vo, fbv) abs(vo - 1.2) < 0.1 and abs(fbv - vo/2) < 1m
+set gminfactors = ( 3 2 1.5 3 1.2 )
+set pins = ( 100meg 100meg 100meg 10meg 100meg )
 
 foreach load 1u 3u 10u 30u 60u
   alter ILOAD dc = $load
+  set accepted = 0
+  foreach attempt 1 2 3 4 5
+    option gminfactor=$gminfactors[$attempt]
+    alter RPIN resistance = $pins[$attempt]
 
-  * voltage injection
-  alter VZ acmag = 1
-  alter IZ acmag = 0
-  ac dec 40 10 100meg
-  set vplot = $curplot
-  setplot previous
-  if far_from_regulation(v(vout), v(fb))
+    * voltage injection
+    alter VZ acmag = 1
+    alter IZ acmag = 0
+    ac dec 40 10 100meg
+    set vplot = $curplot
+    setplot previous
+    set vok = 0
+    if at_regulation(v(vout), v(fb))
+      set vok = 1
+    end
+    setplot $vplot
+
+    * current injection, at the same operating point
+    if $vok = 1
+      alter VZ acmag = 0
+      alter IZ acmag = 1
+      ac dec 40 10 100meg
+      set iplot = $curplot
+      setplot previous
+      if at_regulation(v(vout), v(fb))
+        set accepted = 1
+      end
+      setplot $iplot
+    end
+    if $accepted = 1
+      break
+    end
+  end
+  if $accepted = 0
     echo "operating point lost at $load"
-    print v(vout) v(fb)
     quit 1
   end
-  setplot $vplot
-
-  * current injection
-  alter VZ acmag = 0
-  alter IZ acmag = 1
-  ac dec 40 10 100meg
-  set iplot = $curplot
-  setplot previous
-  if far_from_regulation(v(vout), v(fb))
-    echo "operating point lost at $load"
-    print v(vout) v(fb)
-    quit 1
-  end
-  setplot $iplot
+  echo "load $load, operating point attempt $attempt"
 
   * return ratio from the two injections
   let tv = -{$vplot}.v(v2)/{$vplot}.v(v2buf)

@@ -33,21 +33,38 @@ VPIN vpin 0 1.2
 .option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 keepopinfo
 
 .control
-ac dec 20 1k 10meg
-set acplot = $curplot
-
-* Refuse an operating point that is not the regulating one rather than measure around it. The
-* divider's DC ratio is one half within microvolts; the transient fallback's ends that were seen
-* left FB 60 mV off it.
-setplot previous
-let vout_op = v(vout)
-let fb_err_mv = (v(xdut.fb) - v(vout)/2)*1000
-print vout_op fb_err_mv
-if abs(vout_op - 1.2) > 0.1 or abs(fb_err_mv) > 1
+* Operating points are tried in this order until the guard accepts one: gmin steps of 3, 2 and 1.5
+* with the 100 Mohm pin, 3 with 10 Mohm, 1.2 with 100 Mohm. Which of them converges changes with
+* the corner and with any change of the drawn core (design notes, failure 44), so the bench does not
+* rely on one. Each attempt is the AC analysis itself, and the guard reads its own operating point.
+* The guard refuses an operating point that is not the regulating one rather than measure around
+* it: the divider's DC ratio is one half within microvolts, and the transient fallback's ends that
+* were seen left FB 60 mV off it.
+set gminfactors = ( 3 2 1.5 3 1.2 )
+set pins = ( 100meg 100meg 100meg 10meg 100meg )
+set accepted = 0
+foreach attempt 1 2 3 4 5
+  option gminfactor=$gminfactors[$attempt]
+  alter RPIN resistance = $pins[$attempt]
+  ac dec 20 1k 10meg
+  set acplot = $curplot
+  setplot previous
+  if abs(v(vout) - 1.2) < 0.1 and abs(v(xdut.fb) - v(vout)/2) < 1m
+    set accepted = 1
+    let vout_op = v(vout)
+    let fb_err_mv = (v(xdut.fb) - v(vout)/2)*1000
+    let op_attempt = $attempt
+    print vout_op fb_err_mv op_attempt
+  end
+  setplot $acplot
+  if $accepted = 1
+    break
+  end
+end
+if $accepted = 0
   echo "psrr_db = 0"
   quit 1
 end
-setplot $acplot
 
 let rejection = -vdb(vout)
 meas ac psrr_db find rejection at=1meg

@@ -38,45 +38,45 @@ XNBOOST boost lag NBIAS GND sg13_hv_nmos w=1u l=1u                $ switch, off 
 
 * start-up leak, 40 segments of 0.3u/10u in series, 8 to 28 nA over the corners; the length stays
 * within the models' fitted range
-XPLEAK1 leak1 GND VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK2 leak2 GND leak1 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK3 leak3 GND leak2 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK4 leak4 GND leak3 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK5 leak5 GND leak4 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK6 leak6 GND leak5 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK7 leak7 GND leak6 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK8 leak8 GND leak7 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK9 leak9 GND leak8 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK10 leak10 GND leak9 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK11 leak11 GND leak10 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK12 leak12 GND leak11 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK13 leak13 GND leak12 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK14 leak14 GND leak13 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK15 leak15 GND leak14 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK16 leak16 GND leak15 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK17 leak17 GND leak16 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK18 leak18 GND leak17 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK19 leak19 GND leak18 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK20 leak20 GND leak19 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK21 leak21 GND leak20 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK22 leak22 GND leak21 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK23 leak23 GND leak22 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK24 leak24 GND leak23 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK25 leak25 GND leak24 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK26 leak26 GND leak25 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK27 leak27 GND leak26 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK28 leak28 GND leak27 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK29 leak29 GND leak28 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK30 leak30 GND leak29 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK31 leak31 GND leak30 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK32 leak32 GND leak31 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK33 leak33 GND leak32 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK34 leak34 GND leak33 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK35 leak35 GND leak34 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK36 leak36 GND leak35 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK37 leak37 GND leak36 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK38 leak38 GND leak37 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK39 leak39 GND leak38 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
-XPLEAK40 startup GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ leak segment
+XPLEAK1 leak1 GND VIN VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 1 of 40
+XPLEAK2 leak2 GND leak1 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 2 of 40
+XPLEAK3 leak3 GND leak2 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 3 of 40
+XPLEAK4 leak4 GND leak3 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 4 of 40
+XPLEAK5 leak5 GND leak4 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 5 of 40
+XPLEAK6 leak6 GND leak5 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 6 of 40
+XPLEAK7 leak7 GND leak6 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 7 of 40
+XPLEAK8 leak8 GND leak7 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 8 of 40
+XPLEAK9 leak9 GND leak8 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 9 of 40
+XPLEAK10 leak10 GND leak9 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 10 of 40
+XPLEAK11 leak11 GND leak10 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 11 of 40
+XPLEAK12 leak12 GND leak11 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 12 of 40
+XPLEAK13 leak13 GND leak12 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 13 of 40
+XPLEAK14 leak14 GND leak13 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 14 of 40
+XPLEAK15 leak15 GND leak14 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 15 of 40
+XPLEAK16 leak16 GND leak15 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 16 of 40
+XPLEAK17 leak17 GND leak16 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 17 of 40
+XPLEAK18 leak18 GND leak17 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 18 of 40
+XPLEAK19 leak19 GND leak18 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 19 of 40
+XPLEAK20 leak20 GND leak19 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 20 of 40
+XPLEAK21 leak21 GND leak20 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 21 of 40
+XPLEAK22 leak22 GND leak21 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 22 of 40
+XPLEAK23 leak23 GND leak22 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 23 of 40
+XPLEAK24 leak24 GND leak23 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 24 of 40
+XPLEAK25 leak25 GND leak24 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 25 of 40
+XPLEAK26 leak26 GND leak25 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 26 of 40
+XPLEAK27 leak27 GND leak26 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 27 of 40
+XPLEAK28 leak28 GND leak27 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 28 of 40
+XPLEAK29 leak29 GND leak28 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 29 of 40
+XPLEAK30 leak30 GND leak29 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 30 of 40
+XPLEAK31 leak31 GND leak30 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 31 of 40
+XPLEAK32 leak32 GND leak31 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 32 of 40
+XPLEAK33 leak33 GND leak32 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 33 of 40
+XPLEAK34 leak34 GND leak33 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 34 of 40
+XPLEAK35 leak35 GND leak34 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 35 of 40
+XPLEAK36 leak36 GND leak35 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 36 of 40
+XPLEAK37 leak37 GND leak36 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 37 of 40
+XPLEAK38 leak38 GND leak37 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 38 of 40
+XPLEAK39 leak39 GND leak38 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 39 of 40
+XPLEAK40 startup GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 40 of 40
 
 .ends ldo_bias

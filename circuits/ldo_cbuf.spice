@@ -3,20 +3,20 @@
 .subckt ldo_cbuf VIN GND VOUT OUT NBIAS PBIAS KICK
 
 * Pass the Miller current
-XCC x VOUT cap_cmim w=40u l=40u                            $ 2.4 pF
+XCC x VOUT cap_cmim w=41.65u l=41.65u                      $ 2.6 pF
 XCG OUT cggate x GND sg13_hv_nmos w=28u l=2u ng=2          $ weak inversion, two fingers on one drain keep V2 at 13 fF
 
 * Sink the branch, 40 units of 12.5u/10u, four in parallel and ten in series
-XSNK1 x sgate sink1 GND sg13_hv_nmos w=50u l=10u ng=4      $ sink
-XSNK2 sink1 sgate sink2 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK3 sink2 sgate sink3 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK4 sink3 sgate sink4 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK5 sink4 sgate sink5 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK6 sink5 sgate sink6 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK7 sink6 sgate sink7 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK8 sink7 sgate sink8 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK9 sink8 sgate sink9 GND sg13_hv_nmos w=50u l=10u ng=4  $ sink
-XSNK10 sink9 sgate GND GND sg13_hv_nmos w=50u l=10u ng=4   $ sink
+XSNK1 x sgate sink1 GND sg13_hv_nmos w=50u l=10u ng=4      $ 1 of 10
+XSNK2 sink1 sgate sink2 GND sg13_hv_nmos w=50u l=10u ng=4  $ 2 of 10
+XSNK3 sink2 sgate sink3 GND sg13_hv_nmos w=50u l=10u ng=4  $ 3 of 10
+XSNK4 sink3 sgate sink4 GND sg13_hv_nmos w=50u l=10u ng=4  $ 4 of 10
+XSNK5 sink4 sgate sink5 GND sg13_hv_nmos w=50u l=10u ng=4  $ 5 of 10
+XSNK6 sink5 sgate sink6 GND sg13_hv_nmos w=50u l=10u ng=4  $ 6 of 10
+XSNK7 sink6 sgate sink7 GND sg13_hv_nmos w=50u l=10u ng=4  $ 7 of 10
+XSNK8 sink7 sgate sink8 GND sg13_hv_nmos w=50u l=10u ng=4  $ 8 of 10
+XSNK9 sink8 sgate sink9 GND sg13_hv_nmos w=50u l=10u ng=4  $ 9 of 10
+XSNK10 sink9 sgate GND GND sg13_hv_nmos w=50u l=10u ng=4   $ 10 of 10
 
 * Lag the sink gate
 * The sink follows ngate through this resistor and its own gate, as the source follows the replica
@@ -25,44 +25,44 @@ XRS ngate sgate GND rhigh w=0.5u l=100u                    $ 0.3 Mohm, R C near 
 
 * Copy the sink at a quarter, one string of ten units
 XCGR pgate cggate xrep GND sg13_hv_nmos w=7u l=2u          $ quarter of XCG at a quarter of its current, so xrep sits at x
-XREP1 xrep ngate rep1 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP2 rep1 ngate rep2 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP3 rep2 ngate rep3 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP4 rep3 ngate rep4 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP5 rep4 ngate rep5 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP6 rep5 ngate rep6 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP7 rep6 ngate rep7 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP8 rep7 ngate rep8 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP9 rep8 ngate rep9 GND sg13_hv_nmos w=12.5u l=10u       $ replica
-XREP10 rep9 ngate GND GND sg13_hv_nmos w=12.5u l=10u       $ replica
+XREP1 xrep ngate rep1 GND sg13_hv_nmos w=12.5u l=10u       $ 1 of 10
+XREP2 rep1 ngate rep2 GND sg13_hv_nmos w=12.5u l=10u       $ 2 of 10
+XREP3 rep2 ngate rep3 GND sg13_hv_nmos w=12.5u l=10u       $ 3 of 10
+XREP4 rep3 ngate rep4 GND sg13_hv_nmos w=12.5u l=10u       $ 4 of 10
+XREP5 rep4 ngate rep5 GND sg13_hv_nmos w=12.5u l=10u       $ 5 of 10
+XREP6 rep5 ngate rep6 GND sg13_hv_nmos w=12.5u l=10u       $ 6 of 10
+XREP7 rep6 ngate rep7 GND sg13_hv_nmos w=12.5u l=10u       $ 7 of 10
+XREP8 rep7 ngate rep8 GND sg13_hv_nmos w=12.5u l=10u       $ 8 of 10
+XREP9 rep8 ngate rep9 GND sg13_hv_nmos w=12.5u l=10u       $ 9 of 10
+XREP10 rep9 ngate GND GND sg13_hv_nmos w=12.5u l=10u       $ 10 of 10
 
 * Source the branch, 20 units of 8u/10u, four in parallel and five in series
-XSRC1 OUT pgate src1 VIN sg13_hv_pmos w=32u l=10u ng=4     $ source
-XSRC2 src1 pgate src2 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
-XSRC3 src2 pgate src3 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
-XSRC4 src3 pgate src4 VIN sg13_hv_pmos w=32u l=10u ng=4    $ source
-XSRC5 src4 pgate VIN VIN sg13_hv_pmos w=32u l=10u ng=4     $ source
+XSRC1 OUT pgate src1 VIN sg13_hv_pmos w=32u l=10u ng=4     $ 1 of 5
+XSRC2 src1 pgate src2 VIN sg13_hv_pmos w=32u l=10u ng=4    $ 2 of 5
+XSRC3 src2 pgate src3 VIN sg13_hv_pmos w=32u l=10u ng=4    $ 3 of 5
+XSRC4 src3 pgate src4 VIN sg13_hv_pmos w=32u l=10u ng=4    $ 4 of 5
+XSRC5 src4 pgate VIN VIN sg13_hv_pmos w=32u l=10u ng=4     $ 5 of 5
 
 * Bias the source from a local P diode, one string of five units
-XPD1 pgate pgate diode1 VIN sg13_hv_pmos w=8u l=10u        $ diode
-XPD2 diode1 pgate diode2 VIN sg13_hv_pmos w=8u l=10u       $ diode
-XPD3 diode2 pgate diode3 VIN sg13_hv_pmos w=8u l=10u       $ diode
-XPD4 diode3 pgate diode4 VIN sg13_hv_pmos w=8u l=10u       $ diode
-XPD5 diode4 pgate VIN VIN sg13_hv_pmos w=8u l=10u          $ diode
+XPD1 pgate pgate diode1 VIN sg13_hv_pmos w=8u l=10u        $ 1 of 5
+XPD2 diode1 pgate diode2 VIN sg13_hv_pmos w=8u l=10u       $ 2 of 5
+XPD3 diode2 pgate diode3 VIN sg13_hv_pmos w=8u l=10u       $ 3 of 5
+XPD4 diode3 pgate diode4 VIN sg13_hv_pmos w=8u l=10u       $ 4 of 5
+XPD5 diode4 pgate VIN VIN sg13_hv_pmos w=8u l=10u          $ 5 of 5
 
 * Set the sink gate level with 25 nA, so that dref sits one helper VSG under nref
 XPR nref PBIAS VIN VIN sg13_hv_pmos w=4u l=4u              $ one P unit, 25 nA
 XSH dref dref nref nref sg13_hv_pmos w=5u l=1u             $ quarter of the helper at a quarter of its current
 XREF1 dref nref ref1 GND sg13_hv_nmos w=0.825u l=10u       $ a thirtieth of the sink, width trimmed for its narrow channel
-XREF2 ref1 nref ref2 GND sg13_hv_nmos w=0.825u l=10u       $ reference
-XREF3 ref2 nref ref3 GND sg13_hv_nmos w=0.825u l=10u       $ reference
-XREF4 ref3 nref GND GND sg13_hv_nmos w=0.825u l=10u        $ reference
+XREF2 ref1 nref ref2 GND sg13_hv_nmos w=0.825u l=10u       $ 2 of 4
+XREF3 ref2 nref ref3 GND sg13_hv_nmos w=0.825u l=10u       $ 3 of 4
+XREF4 ref3 nref GND GND sg13_hv_nmos w=0.825u l=10u        $ 4 of 4
 
 * Hold ngate at nref with a 0.1 uA follower
-XHP1 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
-XHP2 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
-XHP3 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
-XHP4 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ P unit
+XHP1 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ 1 of 4
+XHP2 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ 2 of 4
+XHP3 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ 3 of 4
+XHP4 ngate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ 4 of 4
 XHLP GND dref ngate ngate sg13_hv_pmos w=20u l=1u          $ wide and short for a low VSG, so the reference keeps its drain headroom
 
 * Bias the common-gate device from a long diode over a sink replica in triode
@@ -71,19 +71,19 @@ XHLP GND dref ngate ngate sg13_hv_pmos w=20u l=1u          $ wide and short for 
 XGP1 cggate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u           $ P unit
 XGP2 cggate PBIAS VIN VIN sg13_hv_pmos w=4u l=4u           $ P unit
 XGD1 cggate cggate gdiode1 GND sg13_hv_nmos w=0.5u l=4u    $ diode, six in series
-XGD2 gdiode1 cggate gdiode2 GND sg13_hv_nmos w=0.5u l=4u   $ diode
-XGD3 gdiode2 cggate gdiode3 GND sg13_hv_nmos w=0.5u l=4u   $ diode
-XGD4 gdiode3 cggate gdiode4 GND sg13_hv_nmos w=0.5u l=4u   $ diode
-XGD5 gdiode4 cggate gdiode5 GND sg13_hv_nmos w=0.5u l=4u   $ diode
-XGD6 gdiode5 cggate knee GND sg13_hv_nmos w=0.5u l=4u      $ diode
+XGD2 gdiode1 cggate gdiode2 GND sg13_hv_nmos w=0.5u l=4u   $ 2 of 6
+XGD3 gdiode2 cggate gdiode3 GND sg13_hv_nmos w=0.5u l=4u   $ 3 of 6
+XGD4 gdiode3 cggate gdiode4 GND sg13_hv_nmos w=0.5u l=4u   $ 4 of 6
+XGD5 gdiode4 cggate gdiode5 GND sg13_hv_nmos w=0.5u l=4u   $ 5 of 6
+XGD6 gdiode5 cggate knee GND sg13_hv_nmos w=0.5u l=4u      $ 6 of 6
 XKN1 knee sgate knee1 GND sg13_hv_nmos w=6u l=10u          $ 0.6 of a sink string's W/L at 50 nA, eight in series
-XKN2 knee1 sgate knee2 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN3 knee2 sgate knee3 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN4 knee3 sgate knee4 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN5 knee4 sgate knee5 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN6 knee5 sgate knee6 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN7 knee6 sgate knee7 GND sg13_hv_nmos w=6u l=10u         $ triode replica
-XKN8 knee7 sgate GND GND sg13_hv_nmos w=6u l=10u           $ triode replica
+XKN2 knee1 sgate knee2 GND sg13_hv_nmos w=6u l=10u         $ 2 of 8
+XKN3 knee2 sgate knee3 GND sg13_hv_nmos w=6u l=10u         $ 3 of 8
+XKN4 knee3 sgate knee4 GND sg13_hv_nmos w=6u l=10u         $ 4 of 8
+XKN5 knee4 sgate knee5 GND sg13_hv_nmos w=6u l=10u         $ 5 of 8
+XKN6 knee5 sgate knee6 GND sg13_hv_nmos w=6u l=10u         $ 6 of 8
+XKN7 knee6 sgate knee7 GND sg13_hv_nmos w=6u l=10u         $ 7 of 8
+XKN8 knee7 sgate GND GND sg13_hv_nmos w=6u l=10u           $ 8 of 8
 XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink gate, quiet at 1 MHz, lifts XCG's gate at start-up
 
 * Detect start-up

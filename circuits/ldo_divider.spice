@@ -2,25 +2,25 @@
 * Two strings of eight 750 kohm rhigh segments, 12 Mohm in all, 0.1 uA at 1.2 V; each half shunted by a MIM.
 .subckt ldo_divider VOUT FB GND
 
-* upper string, eight 750 kohm segments
-XRU1 VOUT u1 GND rhigh w=0.5u l=231.6u        $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU2 u1 u2 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU3 u2 u3 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU4 u3 u4 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU5 u4 u5 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU6 u5 u6 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU7 u6 u7 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRU8 u7 FB GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
+* upper string, eight 750 kohm segments; w=0.5u keeps each narrow, and 231.6u sets 750 kohm at tt
+XRU1 VOUT u1 GND rhigh w=0.5u l=231.6u        $ 1 of 8
+XRU2 u1 u2 GND rhigh w=0.5u l=231.6u          $ 2 of 8
+XRU3 u2 u3 GND rhigh w=0.5u l=231.6u          $ 3 of 8
+XRU4 u3 u4 GND rhigh w=0.5u l=231.6u          $ 4 of 8
+XRU5 u4 u5 GND rhigh w=0.5u l=231.6u          $ 5 of 8
+XRU6 u5 u6 GND rhigh w=0.5u l=231.6u          $ 6 of 8
+XRU7 u6 u7 GND rhigh w=0.5u l=231.6u          $ 7 of 8
+XRU8 u7 FB GND rhigh w=0.5u l=231.6u          $ 8 of 8
 
-* lower string, the same segment
-XRL1 FB l1 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL2 l1 l2 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL3 l2 l3 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL4 l3 l4 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL5 l4 l5 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL6 l5 l6 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL7 l6 l7 GND rhigh w=0.5u l=231.6u          $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
-XRL8 l7 GND GND rhigh w=0.5u l=231.6u         $ 750 kohm, w=0.5u keeps the segment narrow and 231.6u sets 750 kohm at tt
+* lower string, eight of the same segment
+XRL1 FB l1 GND rhigh w=0.5u l=231.6u          $ 1 of 8
+XRL2 l1 l2 GND rhigh w=0.5u l=231.6u          $ 2 of 8
+XRL3 l2 l3 GND rhigh w=0.5u l=231.6u          $ 3 of 8
+XRL4 l3 l4 GND rhigh w=0.5u l=231.6u          $ 4 of 8
+XRL5 l4 l5 GND rhigh w=0.5u l=231.6u          $ 5 of 8
+XRL6 l5 l6 GND rhigh w=0.5u l=231.6u          $ 6 of 8
+XRL7 l6 l7 GND rhigh w=0.5u l=231.6u          $ 7 of 8
+XRL8 l7 GND GND rhigh w=0.5u l=231.6u         $ 8 of 8
 
 * shunt plates, top plate on FB
 * The upper plate is larger than the lower one to make up for the strings' own capacitance to the substrate,

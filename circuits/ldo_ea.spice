@@ -36,16 +36,17 @@ XC2 OUT VIN cap_cmim w=36.5u l=36.5u  $ 2 pF; the bottom plate is on VIN, so its
 
 * Detect start-up on FB
 * KICK's node takes half a P unit less what the FB device of a small pair sinks, into the diode
-* that the buffer branch mirrors onto x. The FB device has 13 times the VREF device's W/L, so it
-* takes a third of the pair's 1.5 units, and the kick ends, with FB about 0.1 V under VREF.
-* VOUT then coasts the rest of the way while V2 settles. In regulation the FB device takes most of
-* the tail and KICK rests at ground.
+* that the buffer branch mirrors onto x. The FB device has 64 times the VREF device's W/L, so it
+* takes a third of the pair's 1.5 units, and the kick ends, with FB about 0.18 V under VREF at tt.
+* VOUT then coasts the rest of the way while the Miller current lifts V2. With 13 times, the kick
+* ended 0.1 V under VREF and held V2 down while VOUT rose, which overshot (design notes, failure
+* 42). In regulation the FB device takes nearly all of the tail and KICK rests at ground.
 Xkick_n kick_p tail_gate GND GND sg13_hv_nmos w=1u l=4u    $ half an N unit from the filtered bias, so the bias core's start-up overshoot stays out of the kick
 Xkick_pd kick_p kick_p VIN VIN sg13_hv_pmos w=4u l=4u      $ local P diode, so no PBIAS port is needed
 Xkick_src KICK kick_p VIN VIN sg13_hv_pmos w=4u l=4u       $ half a unit into KICK's node
 Xkick_tail ktail tail_gate GND GND sg13_hv_nmos w=3u l=4u  $ 1.5 N units, three times the kick source
 Xkick_det KICK INP ktail GND sg13_hv_nmos w=32u l=0.5u ng=8  $ W/L 64, wide for the pair's tail headroom at ss_cold
-Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=2.4u l=0.5u ng=2  $ W/L ratio to the FB device sets where the kick ends
+Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=0.5u l=0.5u  $ W/L ratio to the FB device sets where the kick ends
 Xkick_cas VIN kick_p kdrain GND sg13_hv_nmos w=2u l=1u     $ keeps the VREF device's drain a volt under VIN, which cuts its drain-induced threshold shift
 Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=1u       $ diode at the N unit's W/L on a small area, so KICK's node charges fast
 

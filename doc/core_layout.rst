@@ -11,8 +11,8 @@ seconds and writes ``build/gds/ldo_core.gds``, which is never committed. ``make 
 Floorplan
 ---------
 
-The core is 236 x 615 um. Its devices stand in one column of rows, from the sink array at the bottom
-to the follower, the feed-forward devices and the pass device at the top. Every row has a channel of
+The core is 237.5 x 614.8 um, as ``make layout`` draws it. Its devices stand in one column of rows,
+from the sink array at the bottom to the follower, the feed-forward devices and the pass device at the top. Every row has a channel of
 Metal2 tracks above it, one track a net. Each source or drain strip and each gate contact rises on a
 Metal1 stub to its net's track, so stubs and tracks of two nets never cross on one layer. Tracks reach
 the Metal3 lanes at the left of the column, and the capacitors at the far left reach the lanes on

@@ -34,7 +34,8 @@ Blocks
        local P diode on a 1:4 replica of the sink, under a copy of the common-gate device; the
        common-gate gate from a strong-inversion replica of the sink, so that x follows the sink's
        saturation voltage; the sink's shared gate driven by a low-impedance helper; a start-up
-       charge on both large gates; Cc of 2.4 pF from x to VOUT
+       charge on both large gates; Cc of 2.4 pF from x to VOUT (2.6 pF since the crossings,
+       design notes, failure 43)
      - branch 0.75 uA, replica 0.19 uA, gate bias 50 nA, sink reference 25 nA, helper 0.1 uA
    * - ldo_buf
      - VIN GND IN OUT PBIAS
@@ -167,7 +168,9 @@ The psrr bench prints both errors, so the datasheet can show where the rejection
 Loop rules, budgeted together
 -----------------------------
 
-C2 is 2.0 pF and Cc 2.4 pF, a ratio r = Cc / C2 of 1.2.
+C2 is 2.0 pF and Cc 2.4 pF, a ratio r = Cc / C2 of 1.2. The crossing ss_hot (ss at 70 C) later
+needed Cc of 2.6 pF, r = 1.3, for droop (design notes, failure 43); the estimates below are the
+plan's, for r = 1.2.
 
 .. list-table::
    :header-rows: 1

@@ -274,32 +274,74 @@ Failures in drawing the core (``layout/ldo_core.py``)
 40. LVS after the start-up change. Cause: the layout kept the four-device copy and lacked run, the
     second inverter, XHV and the kick's pair. Fix: the device tables follow the schematic.
 
+41. The extracted core's operating points, again: psrr and pm not measured at 2.2 V.
+    Cause: the extraction holds 68 shorted dummy transistors, drain, gate, source and body on VIN
+    or GND at the ends of the matched rows. With them, Newton's method, gmin stepping and source
+    stepping all failed at tt and ff_hot, 2.2 V, and ngspice fell back to its transient operating
+    point, 10 us of transient whose end is no operating point: at ff_hot, 2.2 V and 60 uA it left
+    VOUT at -0.95 V. Every state far from 1.2 V that failure 32's procedure met came from that
+    fallback, with FB 60 mV off half of VOUT; every point that Newton's method reached was the
+    regulating one. Without the dummies, gmin stepping found 1.2014 V there from scratch, the
+    schematic's 1.2014 V. The dummies carry no current and join a rail to itself, so dropping them
+    changes no figure; signoff's LVS drops them before it matches.
+    Fix: the benches simulate signoff's extraction less its shorted dummies (``make extract``,
+    ``layout/sim_netlist.py``, the configurations' ``extracted`` key). The AC benches drop the
+    1 ohm pin and its let-go steps: each AC analysis finds its own operating point with VOUT and FB
+    as nodesets, a 100 Mohm pin to 1.2 V, gmin steps of 3 and longer iteration limits, and a guard
+    in that point's plot (keepopinfo) refuses VOUT more than 0.1 V from 1.2 V or FB more than 1 mV
+    off half of VOUT. Without the pin or with 10 Mohm, or with gmin steps of 2 or 1.2, some corner
+    and load still fell back (scratch decks, loop bench at tt and ff_hot, 2.2 V); failure 44 goes
+    on from here. The psrr bench now takes 15 s a run, not minutes.
+    Attempts before the cause was found, each on the extracted core with its dummies: the first
+    circuit's procedure with the pin let go in steps of 1 kohm to 1e15 ohm (tt and ff_hot, 2.2 V
+    failed); abstol 1e-14 A, vntol 1e-7 V and the pin from 1 ohm straight to 1 Tohm (failure 32; tt
+    and ff_hot, 2.2 V failed); VIN stepped from 1.5 V to 2.2 V before the pin was let go (every op
+    converged, the AC analysis's own failed); ngspice's transient operating point of 300 us (not
+    settled, VOUT 1.16 to 1.27 V); a 1 GH inductor as the pin; a load that cannot pull below
+    ground; the AC analysis started from the pinned state, as the let-go operating point had: 30.77
+    dB at tt, 2.2 V, the final bench's figure, but ff_hot, 2.2 V still failed.
+
+Failures found at the crossings
+-------------------------------
+
+42. Start-up error at ss_hot and ff_wcs, 1.5 V (5.18% in run F, 5.43% once ff_wcs ran), and 4.90%
+    at tt, 1.5 V (run D), against 5%.
+    Cause: the kick ended with FB about 0.12 V under VREF and held x, and with it V2, down while
+    VOUT rose at 0.1 V/us. When VOUT reached 1.2 V, V1 still sat 0.1 V under its final level, and
+    the amplifier's 33 nA lifted V2 at about 4 mV/us: VOUT overshot to 1.27 V and fell back through
+    the 1 uA load at 5 mV/us (scratch deck at ff_wcs, 1.5 V, extracted: V1 1.12 V at 40 us and
+    1.21 V at 60 us, VOUT 1.268 V at 60 us).
+    Fix: Xkick_ref of 0.5u/0.5u instead of 2.4u/0.5u in two fingers, 64 times less W/L than the FB
+    device rather than 13: the kick ends about 0.18 V under VREF, and the Miller current lifts V2
+    while VOUT rises. Start-up error at ff_wcs, 1.5 V 2.58%, at ss_hot, 1.5 V 2.55%, at tt, 1.5 V
+    3.40%; start-up peak 1.315 V at ss_bcs, 1.5 V, where it was 1.331 V (extracted, ``signoff sim``
+    of the start-up bench, 2026-12-23).
+
+43. Droop at ss_hot: 151.5 mV at 1.5 V and 150.8 mV at 2.2 V (run F), against 150 mV.
+    Cause: the pass device's gate swing from 1 to 60 uA grows with temperature (n Ut ln 60), and
+    the Miller capacitor moves V2 by Cc against C2 plus V2's own capacitance.
+    Fix: Cc of 2.6 pF instead of 2.4 pF (41.65 um plate). Droop at ss_hot, 1.5 V 140.4 mV and release
+    overshoot 111.3 mV (118.1 mV before); the cost, at ss_cold: phase margin 50.9 deg at worst
+    instead of 54.2 deg, and supply rejection at 1.5 V 28.42 dB instead of 28.68 dB (extracted,
+    ``signoff sim`` of the droop, loop and psrr benches, 2026-12-23).
+
+44. Operating points lost again after failures 42 and 43 (extracted, loop bench at tt and ff_hot,
+    2.2 V; psrr bench at ff_hot, 2.2 V; the crossings' AC benches at ss_hot, ss_bcs and ff_wcs).
+    Cause: gmin stepping on the extracted netlist is chaotic: the same circuit at DC, with only Cc's
+    plate and the kick's small device redrawn, converged at other corners and loads than before.
+    Gmin steps of 2, 1.5, 1.2 and 1.1, pins of 10 Mohm and 1 Tohm, KLU and a pivot tolerance of
+    1e-24 each mended one case and lost another (scratch decks at tt and ff_hot, 2.2 V, ss_bcs and
+    ff_wcs). The extraction gives each finger as a device of its own, 293 where the schematic has
+    120; with them merged, gmin stepping converged at ff_hot, 2.2 V, 60 uA with or without the pin,
+    where the split netlist failed, and VOUT moved by 26 uV at tt, 1.5 V, where both converged.
+    Fix: ``layout/sim_netlist.py`` also merges parallel fingers, one device for a set of nets,
+    model and length, with width, fingers, junction areas and perimeters summed, as signoff's LVS
+    merges them. The AC benches try five operating points in turn (gmin steps of 3, 2 and 1.5 with
+    the 100 Mohm pin, 3 with 10 Mohm, 1.2 with 100 Mohm) until the guard accepts one, and print
+    which (op_attempt); a fallback that ends in an ngspice error still voids the run.
+
 Rows still open
 ---------------
-
-**Supply rejection and phase margin at 2.2 V on the extracted core** (rows psrr and pm; ldo_core's
-psrr). On the schematic both are met at every corner and input (run S: psrr 26.45 dB at ss_cold,
-1.5 V, to 31.6 dB at ff_hot; pm at least 51.5 deg). With the core extracted, the operating point
-that the AC analyses need fails at tt and ff_hot, 2.2 V: gmin and source stepping fail and
-ngspice's transient fallback ends on NaN at the amplifier's mirror node. Where it converges, the
-extracted figures are in the table above. Attempts, each run on the extracted core:
-
-1. The first circuit's procedure, the latch's nodes set to their running state and the pin let go
-   in steps of 1 kohm, 1 Mohm, 1 Gohm, 1 Tohm and 1e15 ohm: at ff_hot, 1.5 V the 1 Mohm and 1e15
-   ohm steps landed at VOUT = -0.37 V with Mf's gate below ground (psrr_db printed as 0); tt and
-   ff_hot, 2.2 V failed.
-2. abstol 1e-14 A and vntol 1e-7 V, the pin from 1 ohm straight to 1 Tohm, larger pins tried from
-   the pinned state again (as committed): every 1.5 V point and ss_cold, 2.2 V converge; tt and
-   ff_hot, 2.2 V still fail.
-3. VIN stepped from 1.5 V to 2.2 V in 0.1 V steps before the pin is let go (scratch deck, tt,
-   2.2 V): every op command converged (VOUT 1.19999 V), but the AC analysis's own operating point
-   failed.
-
-Also tried in scratch decks, not kept: ngspice's transient operating point (optran, 300 us at
-100 ns) converged at ss_cold, 1.5 V and ff_hot, 2.2 V (28.5 and 32.3 dB) and failed at tt, 2.2 V;
-with its supply ramp VOUT was not settled (1.16 to 1.27 V). A 1 GH inductor as the pin failed the
-first operating point. A load that cannot pull below ground (60 uA times tanh(VOUT/50 mV)) moved the
-false state to VOUT = 0.53 V. The rows stay pending with these figures.
 
 **Droop, stretch row** (100 mV). V2 must fall about 0.14 V at 60 uA, and the Miller path moves it
 by Cc against C2 plus its own capacitance. Attempts: the first circuit, 187 to 217 mV (run A); Cc of

@@ -481,7 +481,7 @@ EA_TAIL = [
     ("ptap1", "GND"),
     ("Xkick_dio", "nmosHV", 0.5, 1, 1, "kick", "kick", "GND"),
     ("Xkick_det", "nmosHV", 32, 0.5, 8, "kick", "FB", "ea.ktail"),
-    ("Xkick_ref", "nmosHV", 2.4, 0.5, 2, "ea.kdrain", "VREF", "ea.ktail"),
+    ("Xkick_ref", "nmosHV", 0.5, 0.5, 1, "ea.kdrain", "VREF", "ea.ktail"),
     ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
     ("ptap1", "GND"),
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
@@ -584,7 +584,7 @@ row("buf_wells", BUF_WELLS, ["ff.local", "VOUT", "buf.drain", "v1", "V2BUF", "ff
 # Capacitors, top plate first as in the schematic
 
 LEFT_CAPS = [
-    ("XCC", 40, "cb.x", "VOUT", "sink5"),
+    ("XCC", 41.65, "cb.x", "VOUT", "sink5"),
     ("XCGC", 36.5, "cb.cggate", "cb.sgate", "sink5"),
     ("XSCC", 4.5, "cb.sense", "GND", "sink5"),
     ("XCPB", 36.5, "PBIAS", "VIN", "sink5"),

@@ -1,12 +1,18 @@
-"""The extracted core as the benches simulate it: signoff's extraction less its shorted dummies.
+"""The extracted core as the benches simulate it: signoff's extraction with its shorted dummies
+dropped and its parallel fingers merged.
 
 A dummy transistor at the end of a matched row has its drain, gate, source and body on one rail.
 It carries no current, and its capacitances join that rail to itself, so it changes no figure.
 But ngspice's operating point fails with the 68 that the drawn core holds: with them, Newton's
 method, gmin stepping and source stepping all failed at ff_hot, 2.2 V and 60 uA, and the transient
 operating point ended with VOUT at -0.95 V; without them, gmin stepping found 1.2014 V, as on the
-schematic (design notes, failure 41). signoff's LVS drops shorted dummies before it matches; this
-script drops them before simulation and copies every other line as extracted.
+schematic (design notes, failure 41). The extraction also gives each finger of a multi-finger
+device as a device of its own, 293 where the schematic has 120. With them, gmin stepping still
+failed at some corner and load after any change of the layout; merged into one device a set of
+nets and length, with width, fingers, junction areas and perimeters summed, it converged there,
+and VOUT moved by 26 uV where both converge (design notes, failure 44). signoff's LVS drops shorted
+dummies and merges parallel devices before it matches; this script does the same before
+simulation, and copies every other line as extracted.
 
 usage: python3 layout/sim_netlist.py EXTRACTED.spice OUT.spice
 """
@@ -34,40 +40,85 @@ def logical_lines(text):
     return lines
 
 
-def is_shorted_dummy(line):
-    """True for a kit MOS device whose drain, gate, source and body are one net."""
+SI = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3}
+
+
+def number(text):
+    """A SPICE number with an optional scale letter (f, p, n, u, m)."""
+    try:
+        if text[-1] in SI:
+            return float(text[:-1]) * SI[text[-1]]
+        return float(text)
+    except (ValueError, IndexError):
+        raise NetlistError(f"not a number: {text!r}") from None
+
+
+def mos_device(line):
+    """(name, [drain, gate, source, body], model, {param: text}, line) of a kit MOS line, else None."""
     words = line.split()
     if not words or words[0][0].upper() != "X":
-        return False
+        return None
     plain = [w for w in words[1:] if "=" not in w]
     if not plain or plain[-1].lower() not in MOS_MODELS:
-        return False
+        return None
     if len(plain) != 5:
         raise NetlistError(f"a MOS device without four nets: {line.strip()[:80]}")
-    drain, gate, source, body = plain[:4]
-    return drain == gate == source == body
+    params = dict(w.split("=", 1) for w in words[1:] if "=" in w)
+    for key in ("w", "l"):
+        if key not in params:
+            raise NetlistError(f"a MOS device without {key}: {line.strip()[:80]}")
+    return words[0], plain[:4], plain[4], params, line
+
+
+def merged(devices):
+    """One device line for parallel fingers: width, fingers, areas and perimeters summed.
+    A device without parallel fingers keeps its line as extracted."""
+    if len(devices) == 1:
+        return devices[0][4]
+    name, nets, model, params, _ = devices[0]
+    params = dict(params)
+    params["w"] = f"{sum(number(d[3]['w']) for d in devices):.6g}"
+    params["ng"] = str(sum(int(number(d[3].get("ng", "1"))) for d in devices))
+    for key in ("ad", "as", "pd", "ps"):
+        if any(key in d[3] for d in devices):
+            params[key] = f"{sum(number(d[3].get(key, '0')) for d in devices):.6g}"
+    return " ".join([name, *nets, model] + [f"{k}={v}" for k, v in params.items()])
 
 
 def simulated_netlist(text, source_name):
-    """(netlist text without shorted dummies, number dropped)."""
+    """(netlist text, shorted dummies dropped, devices merged away)."""
     lines = logical_lines(text)
     if not any(l.lower().startswith(".subckt") for l in lines) or not any(
             l.lower().startswith(".ends") for l in lines):
         raise NetlistError("no .subckt ... .ends in the netlist")
     kept = []
     dropped = 0
+    merged_away = 0
+    groups = {}  # (drain, gate, source, body, model, l and other params) -> devices
     for line in lines:
-        if is_shorted_dummy(line):
-            dropped += 1
-        else:
+        device = mos_device(line)
+        if device is None:
+            if line.lower().startswith(".ends"):
+                for group in groups.values():
+                    kept.append(merged(group))
+                    merged_away += len(group) - 1
+                groups = {}
             kept.append(line)
+            continue
+        name, nets, model, params, _ = device
+        if len(set(nets)) == 1:
+            dropped += 1
+            continue
+        same = tuple(sorted((k, v) for k, v in params.items() if k not in ("w", "ng", "ad", "as", "pd", "ps")))
+        groups.setdefault((*nets, model.lower(), same), []).append(device)
     if not any(l.split() and l.split()[0][0].upper() == "X" for l in kept):
         raise NetlistError("no device is left")
     header = [
         f"* generated by layout/sim_netlist.py from {source_name}: do not edit",
-        f"* {dropped} shorted dummy transistors dropped; every other line as extracted",
+        f"* {dropped} shorted dummy transistors dropped, {merged_away} parallel fingers merged into "
+        "their devices; every other line as extracted",
     ]
-    return "\n".join(header + kept) + "\n", dropped
+    return "\n".join(header + kept) + "\n", dropped, merged_away
 
 
 def main(argv):
@@ -76,13 +127,13 @@ def main(argv):
         return 2
     source, target = pathlib.Path(argv[1]), pathlib.Path(argv[2])
     try:
-        text, dropped = simulated_netlist(source.read_text(), source.as_posix())
+        text, dropped, merged_away = simulated_netlist(source.read_text(), source.as_posix())
     except (OSError, NetlistError) as error:
         print(f"sim_netlist: {source}: {error}", file=sys.stderr)
         return 1
     target.parent.mkdir(parents=True, exist_ok=True)
     target.write_text(text)
-    print(f"wrote {target}: {dropped} shorted dummies dropped")
+    print(f"wrote {target}: {dropped} shorted dummies dropped, {merged_away} parallel fingers merged")
     return 0
 
 

@@ -21,7 +21,7 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
          └────┬────┘ │              │        ├──────────┬────────────┬─────► load
           kick│ ┌────┴─────┐        │   ┌────┴────┐ ┌───┴─────┐ ┌────┴──────┐
               └►│ ldo_cbuf │◄─ VOUT └──►│ ldo_ff  │ │ldo_cout │ │ldo_divider│─► FB
-                │CG, Cc 2.4│            │Mf, pseu-│ │ 250 pF  │ │rhigh + MIM│
+                │CG, Cc 2.6│            │Mf, pseu-│ │ 250 pF  │ │rhigh + MIM│
                 │pF, strong│            │do-resis-│ └─────────┘ └───────────┘
                 │-inversion│            │tor bias │
                 │source and│            └─────────┘
@@ -78,6 +78,7 @@ ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with py
 
     make sim     # the function bench at tt; prints VOUT at the end of each load segment
     make layout  # build/gds/ldo_core.gds from layout/ldo_core.py
+    make extract # build/sim/ldo_core.spice, the extracted core as the benches simulate it
     make test    # the layout, the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
 
 `make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs
@@ -94,10 +95,12 @@ what the project uses and runs `make test`.
   the planted circuit fault), `ldo_core.toml` (the drawn core, judged extracted, with the planted
   layout fault), `extra/crossings.toml` (the crossings of the specification's ranges, run by hand
   outside CI) and `pending`.
-- `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells, and `plot.py`,
-  which draws `doc/ldo_core_layout.png`.
-- `tests/`: pytest checks on the project's files; `tests/faults/` holds the planted circuit and
-  layout faults.
+- `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells; `sim_netlist.py`,
+  which writes the extracted core that the benches simulate, signoff's extraction less its 68 shorted
+  dummies, which stop ngspice's operating point and change no figure (`make extract`,
+  `build/sim/ldo_core.spice`); and `plot.py`, which draws `doc/ldo_core_layout.png`.
+- `tests/`: pytest checks on the project's files and on `layout/sim_netlist.py`; `tests/faults/`
+  holds the planted circuit and layout faults, `tests/cases/` the netlists that the tests feed it.
 - `doc/`: `design_review.rst` (review faults and how each is covered), `design_notes.rst` (each
   design failure, its cause and fix, and the recorded runs) and `core_layout.rst` (the core's
   floorplan, matching and how to change a device).
