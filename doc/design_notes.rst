@@ -12,16 +12,26 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
-Run D: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23 (22 minutes), which runs
-``signoff run signoff/skoldo.toml`` whole; extracted. Verdict SIGNOFF OPEN: what fails stands in
-``signoff/pending``. Its figures are the README's table and the tables below.
+Run I: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23, on the commit that carries
+failures 41 to 44, which runs ``signoff run signoff/ldo_core.toml`` and ``signoff run
+signoff/skoldo.toml`` whole; extracted. Its figures are the README's table and the tables below.
 
-Run E: the same ``.ci/run``'s ``signoff run signoff/ldo_core.toml``: DRC in the kit's KLayout deck,
-LVS, extraction, the psrr bench on the extracted core at every corner and input, and the planted
-layout fault. Verdict SIGNOFF OPEN: DRC, LVS, extraction and the fault pass; psrr is open.
+Run H: the crossings, ``signoff sim signoff/extra/crossings.toml startup droop function loop psrr
+regulation offset stress --corner ss_hot,ff_cold,ss_bcs,ff_wcs --samples 0``, 2026-12-23, outside
+CI, on commit 7834c34; extracted. Without samples, the offset bench's 30 mismatch samples are left
+out there, and so is function_mismatch; both are judged at tt in run I.
 
-Run F: the crossings, ``signoff sim signoff/extra/crossings.toml BENCH --corner C --samples 0`` for
-the start-up, droop and function benches at each crossing corner, 2026-12-23, outside CI; extracted.
+Run D: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23 (22 minutes), on the drawn core
+before failures 41 to 44; extracted, with the shorted dummies and split fingers. Verdict SIGNOFF
+OPEN: supply rejection and phase margin were not measured at 2.2 V. Kept for the comparison.
+
+Run E: run D's ``signoff run signoff/ldo_core.toml``: DRC in the kit's KLayout deck, LVS,
+extraction, the psrr bench on the extracted core at every corner and input, and the planted layout
+fault. Verdict SIGNOFF OPEN: DRC, LVS, extraction and the fault passed; psrr was open.
+
+Run F: the crossings before failures 41 to 44, ``signoff sim signoff/extra/crossings.toml BENCH
+--corner C --samples 0`` for the start-up, droop and function benches, 2026-12-23, outside CI;
+extracted.
 
 Run S: ``signoff run signoff/skoldo.toml`` on the revised core before it was drawn, 2026-12-23;
 schematic, with estimated wire loads on the core's long nets. Kept for the comparison with run D.
@@ -123,32 +133,38 @@ gives the same figures. Where measured, the extracted core keeps
 rejection.
 
 
-Crossings (run F)
+Crossings (run H)
 -----------------
 
 The rows' benches at the crossings that the specification's ranges allow: ss_hot (ss, 70 C, wcs),
 ff_cold (ff, 0 C, bcs), ss_bcs (ss, 0 C, res and cap bcs) and ff_wcs (ff, 70 C, res and cap wcs),
-each at 1.5 and 2.2 V, one bench and corner at a time, without mismatch samples. Run: the start-up,
-droop and function benches. Not run, for want of time: loop, psrr, regulation, offset and stress at
-the crossings; they stand in ``signoff/pending`` as ``crossings_rest``.
+each at 1.5 and 2.2 V, without mismatch samples, on the extracted core. Every bench ran: start-up,
+droop, function, loop, psrr, regulation and stress; the offset bench's 30 mismatch samples were not
+run at the crossings (its row is a stretch row, judged at tt in run I). Every row is met at every
+crossing; the AC benches' operating points all came at the first attempt.
 
-===============  ==============  =============  ============  ========  ==================
-crossing, input  start-up error  start-up peak  droop         release   function
-===============  ==============  =============  ============  ========  ==================
-ss_hot, 1.5 V    **5.18%**       1.266 V        **151.5 mV**  118.1 mV  1.2000 to 1.2009 V
-ss_hot, 2.2 V    4.34%           1.259 V        **150.8 mV**  117.6 mV  1.2000 to 1.2008 V
-ff_cold, 1.5 V   1.21%           1.290 V        105.0 mV      89.1 mV   1.2002 to 1.2008 V
-ff_cold, 2.2 V   0.51%           1.293 V        104.2 mV      88.5 mV   1.2001 to 1.2007 V
-ss_bcs, 1.5 V    3.20%           **1.331 V**    110.7 mV      91.9 mV   1.1997 to 1.2003 V
-ss_bcs, 2.2 V    2.51%           1.313 V        109.3 mV      90.9 mV   1.1997 to 1.2003 V
-ff_wcs, 1.5 V    **failed**      **failed**     147.3 mV      116.0 mV  1.2018 to 1.2030 V
-ff_wcs, 2.2 V    4.63%           1.271 V        146.6 mV      115.5 mV  1.2021 to 1.2032 V
-===============  ==============  =============  ============  ========  ==================
+===============  =======  =======  ========  ========  ==================  =======  ========
+crossing, input  start-   start-   droop     release   function            pm       psrr
+                 up       up peak                                          (worst)  1 MHz
+                 error
+===============  =======  =======  ========  ========  ==================  =======  ========
+ss_hot, 1.5 V    1.13%    1.231 V  140.4 mV  111.3 mV  1.2001 to 1.2009 V  57.1     30.85 dB
+ss_hot, 2.2 V    0.19%    1.223 V  139.7 mV  110.8 mV  1.2000 to 1.2009 V  57.0     32.14 dB
+ff_cold, 1.5 V   1.83%    1.235 V  97.7 mV   84.3 mV   1.2002 to 1.2008 V  59.6     29.34 dB
+ff_cold, 2.2 V   1.42%    1.228 V  96.9 mV   83.6 mV   1.2001 to 1.2008 V  59.7     30.56 dB
+ss_bcs, 1.5 V    2.05%    1.295 V  103.0 mV  86.8 mV   1.1997 to 1.2003 V  60.5     27.78 dB
+ss_bcs, 2.2 V    1.28%    1.271 V  101.7 mV  85.8 mV   1.1998 to 1.2003 V  60.3     30.42 dB
+ff_wcs, 1.5 V    1.22%    1.235 V  136.6 mV  109.3 mV  1.2010 to 1.2021 V  56.7     30.74 dB
+ff_wcs, 2.2 V    1.35%    1.231 V  136.0 mV  108.9 mV  1.2010 to 1.2022 V  56.6     31.92 dB
+===============  =======  =======  ========  ========  ==================  =======  ========
 
-Bold marks a miss. At ss_hot, 1.5 V the output is still 62 mV above its final level 50 us after the
-ramp, and droop passes 150 mV at ss_hot by up to 1.5 mV; at ss_bcs, 1.5 V the start-up peak reaches
-1.331 V against 1.32 V; at ff_wcs, 1.5 V the start-up bench's operating point failed. None of these
-was mended; each stands in ``signoff/pending`` with its figure.
+Regulation over the bench (1.5 to 2.2 V, 1 to 60 uA): 0.92 mV at ss_hot, 0.67 mV at ff_cold, 0.59
+mV at ss_bcs, 1.26 mV at ff_wcs. Largest LV terminal voltage at 2.2 V (stress bench): 0.66 V at
+ss_bcs. Before failures 41 to 44 (run F, start-up, droop and function only), the crossings missed
+the start-up error at ss_hot, 1.5 V (5.18%), the start-up peak at ss_bcs, 1.5 V (1.331 V), droop at
+ss_hot (151.5 mV), and the start-up operating point failed at ff_wcs, 1.5 V; failures 42 to 44 mend
+them.
+
 
 Design failures of the revised core
 -----------------------------------
@@ -347,8 +363,10 @@ Rows still open
 by Cc against C2 plus its own capacitance. Attempts: the first circuit, 187 to 217 mV (run A); Cc of
 2 pF on the first circuit, 152 to 165 mV, with the inner loop at 44 deg; the revised core with Cc
 2.4 pF and C2 2 pF, 115.8 to 124.7 mV on the schematic (run S) and 122.3 to 130.4 mV extracted (run
-D). A larger Cc over C2 costs the inner loop's margin at 60 uA (K4), so the stretch row stays
-missed; it gates nothing.
+D); Cc of 2.6 pF (failure 43), 113.6 to 120.8 mV extracted (run I) and 140.4 mV at the crossing
+ss_hot, 1.5 V (run H), with the worst phase margin down from 54.2 to 51.0 deg. A larger Cc over C2
+costs the inner loop's margin at 60 uA (K4) and slows the start-up at ss_cold (4.19% at 2.2 V in
+run I, against 1.17% with 2.4 pF), so the stretch row stays missed; it gates nothing.
 
 
 History of the first circuit
