@@ -36,7 +36,7 @@ extracted.
 Run S: ``signoff run signoff/skoldo.toml`` on the revised core before it was drawn, 2026-12-23;
 schematic, with estimated wire loads on the core's long nets. Kept for the comparison with run D.
 
-Headroom chain at 1.5 V and 60 uA (run D, regulation bench)
+Headroom chain at 1.5 V and 60 uA (run I, regulation bench)
 -----------------------------------------------------------
 
 Read at the end of the regulation bench's 1.5 V, 60 uA plateau. The amplifier's output floor is its
@@ -50,18 +50,19 @@ V1, the pass gate                          0.788 V   0.884 V   1.001 V
 V2, the amplifier's output                 0.477 V   0.641 V   0.839 V
 amplifier tail                             0.090 V   0.143 V   0.211 V
 4 Ut                                       0.094 V   0.103 V   0.118 V
-output floor (tail + 4 Ut)                 0.184 V   0.247 V   0.330 V
+output floor (tail + 4 Ut)                 0.184 V   0.247 V   0.329 V
 V2 above the floor                         0.293 V   0.394 V   0.509 V
 x, the common-gate device's source         0.201 V   0.240 V   0.313 V
 common-gate drain-source (V2 - x)          0.276 V   0.401 V   0.526 V
 follower drain-source                      0.119 V   0.144 V   0.174 V
-regulation over the bench                  0.83 mV   0.75 mV   1.21 mV
+regulation over the bench                  0.85 mV   0.74 mV   1.16 mV
 =========================================  ========  ========  ========
 
 The first circuit's V2 cleared its floor by 49 mV here (run A); the HV pair without cascodes gives
-0.29 V at ss_cold. The follower keeps 0.12 V at ss_cold, inside the rule of 0.1 to 1.2 V.
+0.29 V at ss_cold. The follower keeps 0.12 V at ss_cold, inside the rule of 0.1 to 1.2 V. The chain
+is the same as in run D within 1 mV: failures 41 to 44 changed no DC level.
 
-Start-up (run D)
+Start-up (run I)
 ----------------
 
 10 us input ramp, 1 uA load, bias core from zero; the error 50 us after the ramp, the output's peak,
@@ -70,48 +71,53 @@ and when the branch's two large gates last enter 10 mV of their final level.
 =====================  ======  ========  ===============  ===============
 corner, input          error   peak      sink gate        source gate
 =====================  ======  ========  ===============  ===============
-tt, 1.5 V              4.90%   1.277 V   42.5 us          54.5 us
-tt, 2.2 V              4.30%   1.277 V   42.4 us          54.3 us
-ss_cold, 1.5 V         2.51%   1.284 V   55.4 us          68.0 us
-ss_cold, 2.2 V         1.96%   1.274 V   53.8 us          66.6 us
-ff_hot, 1.5 V          2.41%   1.288 V   27.6 us          38.1 us
-ff_hot, 2.2 V          1.38%   1.267 V   30.6 us          41.6 us
+tt, 1.5 V              2.62%   1.234 V   42.6 us          54.6 us
+tt, 2.2 V              2.03%   1.227 V   42.5 us          54.5 us
+ss_cold, 1.5 V         3.02%   1.253 V   55.7 us          68.4 us
+ss_cold, 2.2 V         4.19%   1.239 V   54.0 us          67.0 us
+ff_hot, 1.5 V          0.15%   1.228 V   27.6 us          38.4 us
+ff_hot, 2.2 V          0.29%   1.209 V   31.0 us          42.0 us
 =====================  ======  ========  ===============  ===============
 
-The start-up row (at most 5%) is met, but at tt, 1.5 V only by 0.1 point: the drawn core's wire
-capacitance slowed it from 2.65% at worst on the schematic (run S). The bias current 50 us after the
-ramp is 16.5 nA at worst (ss_cold, 1.5 V).
+The start-up row (at most 5%) is met; its worst is now ss_cold, 2.2 V, where VOUT is still 50 mV
+low 50 us after the ramp, because the kick ends earlier (failure 42) and Cc is larger (failure
+43). In run D the worst was 4.90% at tt, 1.5 V, from an overshoot. The bias current 50 us after the
+ramp is 16.7 nA at worst (ss_cold, 1.5 V). At ff_hot the held case (supply already up, bias core
+held at zero) started from ngspice's transient fallback, which signoff notes; its bias current,
+43.8 nA, agrees with the ramp case's 43.4 nA.
 
-Droop and release (run D)
+Droop and release (run I)
 -------------------------
 
 =====================  ========  ==========
 corner, input          droop     overshoot
 =====================  ========  ==========
-tt, 1.5 V              126.9 mV  102.5 mV
-tt, 2.2 V              126.1 mV  101.9 mV
-ss_cold, 1.5 V         130.4 mV  103.8 mV
-ss_cold, 2.2 V         129.5 mV  103.0 mV
-ff_hot, 1.5 V          123.0 mV   99.9 mV
-ff_hot, 2.2 V          122.3 mV   99.4 mV
+tt, 1.5 V              117.8 mV  96.7 mV
+tt, 2.2 V              117.0 mV  96.1 mV
+ss_cold, 1.5 V         120.8 mV  97.5 mV
+ss_cold, 2.2 V         120.0 mV  96.8 mV
+ff_hot, 1.5 V          114.2 mV  94.8 mV
+ff_hot, 2.2 V          113.6 mV  94.2 mV
 =====================  ========  ==========
 
-Loop and supply rejection (run D)
+Run D, with Cc of 2.4 pF: 122.3 to 130.4 mV and 99.4 to 103.8 mV.
+
+Loop and supply rejection (run I)
 ---------------------------------
 
-Phase margin at 1, 3, 10, 30 and 60 uA (deg). A run with an ngspice error is void as a whole; the
-figures of void runs are printed for what they show, and are not judged.
+Phase margin at 1, 3, 10, 30 and 60 uA (deg). Every operating point came at the benches' first
+attempt (op_attempt 1).
 
-=====================  =====  =====  =====  =====  =====  =====================================
-corner, input          1 uA   3 uA   10 uA  30 uA  60 uA  run
-=====================  =====  =====  =====  =====  =====  =====================================
-tt, 1.5 V              60.1   76.5   80.1   70.5   60.2   complete
-tt, 2.2 V              59.9   76.4   80.1   70.6   60.2   void: two operating points failed
-ss_cold, 1.5 V         67.1   79.4   78.2   65.5   54.2   complete
-ss_cold, 2.2 V         67.0   79.4   78.3   65.7          void: operating point failed at 60 uA
-ff_hot, 1.5 V          50.4   68.7                        void: operating point lost at 10 uA
-ff_hot, 2.2 V          50.3                               void: operating points failed
-=====================  =====  =====  =====  =====  =====  =====================================
+=====================  =====  =====  =====  =====  =====
+corner, input          1 uA   3 uA   10 uA  30 uA  60 uA
+=====================  =====  =====  =====  =====  =====
+tt, 1.5 V              63.8   78.2   79.4   68.2   57.1
+tt, 2.2 V              63.7   78.1   79.4   68.2   57.1
+ss_cold, 1.5 V         70.2   80.2   76.9   62.7   51.0
+ss_cold, 2.2 V         70.1   80.1   77.0   62.9   51.0
+ff_hot, 1.5 V          54.4   72.1   81.1   74.6   65.6
+ff_hot, 2.2 V          54.3   71.9   81.0   74.5   65.4
+=====================  =====  =====  =====  =====  =====
 
 Supply rejection at 1 MHz and 60 uA, with the pass gate's error split into V2 against VIN and V1
 against V2 (percent of the ripple):
@@ -119,18 +125,25 @@ against V2 (percent of the ripple):
 =====================  ========  ========  ========
 corner, input          psrr      V2 error  V1 error
 =====================  ========  ========  ========
-tt, 1.5 V              29.63 dB  3.37%     1.82%
-tt, 2.2 V              failed    -         -
-ss_cold, 1.5 V         28.68 dB  3.69%     2.21%
-ss_cold, 2.2 V         29.64 dB  3.12%     2.32%
-ff_hot, 1.5 V          30.74 dB  3.31%     1.32%
-ff_hot, 2.2 V          failed    -         -
+tt, 1.5 V              29.55 dB  3.39%     1.82%
+tt, 2.2 V              30.74 dB  2.85%     1.84%
+ss_cold, 1.5 V         28.55 dB  3.76%     2.21%
+ss_cold, 2.2 V         29.53 dB  3.16%     2.33%
+ff_hot, 1.5 V          30.76 dB  3.27%     1.32%
+ff_hot, 2.2 V          32.39 dB  2.78%     1.33%
 =====================  ========  ========  ========
 
-"failed": the operating point failed, so the run gave no value. ldo_core's configuration (run E)
-gives the same figures. Where measured, the extracted core keeps
-3.7 dB over 25 dB; the schematic (run S) gave 26.45 dB at worst, so the drawn wiring did not cost
-rejection.
+ldo_core's configuration in run I gives the same psrr figures, and its verdict is SIGNOFF PASS. The
+extracted core keeps 3.5 dB over 25 dB; the schematic (run S) gave 26.45 dB at worst, so the drawn
+wiring did not cost rejection. Cc of 2.6 pF took the worst margin from 54.2 deg (run D, ss_cold, 60
+uA) to 51.0 deg.
+
+Mismatch (run I)
+----------------
+
+function_mismatch: every one of 30 samples at tt within 1.1837 to 1.2183 V (met). offset_sigma
+(stretch, 8 mV): 8.93 mV, missed; run D gave 6.21 mV. See failure 45: the 30-sample estimate moves
+with the netlist's devices.
 
 
 Crossings (run H)
@@ -299,7 +312,8 @@ Failures in drawing the core (``layout/ldo_core.py``)
     fallback, with FB 60 mV off half of VOUT; every point that Newton's method reached was the
     regulating one. Without the dummies, gmin stepping found 1.2014 V there from scratch, the
     schematic's 1.2014 V. The dummies carry no current and join a rail to itself, so dropping them
-    changes no figure; signoff's LVS drops them before it matches.
+    changes no DC or AC figure, only the mismatch draws (failure 45); signoff's LVS drops them
+    before it matches.
     Fix: the benches simulate signoff's extraction less its shorted dummies (``make extract``,
     ``layout/sim_netlist.py``, the configurations' ``extracted`` key). The AC benches drop the
     1 ohm pin and its let-go steps: each AC analysis finds its own operating point with VOUT and FB
@@ -355,6 +369,17 @@ Failures found at the crossings
     merges them. The AC benches try five operating points in turn (gmin steps of 3, 2 and 1.5 with
     the 100 Mohm pin, 3 with 10 Mohm, 1.2 with 100 Mohm) until the guard accepts one, and print
     which (op_attempt); a fallback that ends in an ngspice error still voids the run.
+
+45. The offset estimate moved from 6.21 mV (run D) to 8.93 mV (run I) against the 8 mV stretch.
+    Cause: each device instance draws its own mismatch, with fixed seeds, so a netlist with other
+    devices draws other numbers. The kit's threshold mismatch scales with each device's whole
+    area, so a merged device draws the same spread as its fingers together; but the 30 samples'
+    sigma is itself uncertain by about 13%, and the netlists differ: with the dummies (run D) 6.21
+    mV, without them and with split fingers 11.18 mV, merged 8.93 mV (``signoff sim ... offset
+    --corner tt``, 2026-12-23, scratch runs of the same circuit). Every sample of function_mismatch
+    stays within 1.164 to 1.236 V in each.
+    Not mended: the stretch row gates nothing, and the spread of the estimate is larger than the
+    row's distance to it. It stands in ``signoff/pending`` with its figure.
 
 Rows still open
 ---------------

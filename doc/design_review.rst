@@ -3,7 +3,7 @@ skoldo design review
 
 The faults found in the plan by the reviews before any circuit was drawn, and the cases of a second
 review of the plan, each with its failing case, its severity, the fix or the reason for none, and the
-bench or run that covers it. "Result so far" is from run D of ``doc/design_notes.rst`` (section
+bench or run that covers it. "Result so far" is from run I of ``doc/design_notes.rst`` (section
 *Runs of the revised core*): the drawn core extracted (capacitance only) inside the schematic of the
 bias core, the divider and the output capacitor, unless it names run S (the revised core on the
 schematic) or run A (the first circuit).
@@ -28,16 +28,16 @@ First review (R1 to R8)
      - C2 from VIN to V2; the loop is broken at V2, where all three loops pass (double injection).
        The core brings V2 out as two pins for this.
      - loop bench, 1 to 60 uA, every corner, both input ends (row pm)
-     - 54.2 deg at worst where a run completed extracted (ss_cold, 1.5 V, 60 uA); not measured at 2.2 V, where the extracted
-       core's operating point fails (pending); at least 51.5 deg everywhere in run S
+     - met: 50.97 deg at worst extracted (ss_cold, 2.2 V, 60 uA), every corner and both input
+       ends; at least 51.5 deg everywhere in run S
    * - R2
      - Supply rejection at 1 MHz had no mechanism: V2 followed a few percent of the ripple.
      - blocks psrr
      - C2 ties V2 to VIN; Mf couples from V1; every supply-side source rides on VIN
        (PBIAS bypass, local P diodes)
      - psrr bench at 60 uA, every corner, both input ends (row psrr)
-     - 28.68 dB at worst where measured extracted (ss_cold, 1.5 V); not measured at tt and ff_hot,
-       2.2 V (operating point, pending); 26.45 to 31.6 dB everywhere in run S; 13.6 dB in run A
+     - met: 28.55 dB at worst extracted (ss_cold, 1.5 V), every corner and both input ends;
+       26.45 to 31.6 dB everywhere in run S; 13.6 dB in run A
    * - R3
      - The divider's rhigh capacitance puts a pole at 170 to 335 kHz behind 3 Mohm.
      - costs margin
@@ -52,7 +52,8 @@ First review (R1 to R8)
      - strong-inversion source, sink and 1:4 replica of 12.5u/10u and 8u/10u units, drawn
        common-centroid with dummies
      - offset bench, 30 samples (row offset_sigma, stretch); own row function_mismatch
-     - met: sigma 6.21 mV against the 8 mV stretch; 256 mV in run A
+     - sigma 8.93 mV against the 8 mV stretch, missed (pending; 6.21 mV in run D, other mismatch
+       draws, design notes failure 45); every sample meets function_mismatch; 256 mV in run A
    * - R5
      - The LV input pair is overstressed when the loop is out of balance at 2.2 V.
      - blocks the device rule
@@ -74,14 +75,14 @@ First review (R1 to R8)
      - the floor counted with 4 Ut and the cascode; the replica's lift set between the pair's drain
        headroom and V2's clearance
      - regulation bench, every corner; operating point recorded at ss_cold, 1.5 V, 60 uA
-     - met: V2 clears the floor by 0.29 V at ss_cold, 1.5 V, 60 uA; regulation 1.21 mV at worst
+     - met: V2 clears the floor by 0.29 V at ss_cold, 1.5 V, 60 uA; regulation 1.16 mV at worst
    * - R8
      - The start-up bench could not see a dead start-up device.
      - latent start-up failure
      - the startup bench adds a case with VIN up and the bias core held at zero; a disconnected
        start-up device is a planted circuit fault
      - startup bench (rows startup, bias_start); the fault must fail spec:bias_start
-     - bias_start met, 16.5 nA at worst; the fault is caught
+     - bias_start met, 16.7 nA at worst; the fault is caught
 
 Second review of the plan (cases 1 to 4)
 ----------------------------------------
@@ -112,7 +113,7 @@ Second review of the plan (cases 1 to 4)
      - the rule is replaced by the loop bench's own margin at every load; Cc, C2 and the branch
        current were chosen together: Cc 1.5 pF, C2 2 pF, branch 0.6 uA
      - loop bench (row pm), droop bench (row droop)
-     - pm as in R1; droop met, 130.4 mV at worst (stretch 100 mV missed, pending)
+     - pm as in R1; droop met, 120.8 mV at worst (stretch 100 mV missed, pending)
    * - 3
      - The tail current over Cc limits VOUT's slew at start-up, so the output misses 50 us.
      - blocks startup
@@ -120,7 +121,7 @@ Second review of the plan (cases 1 to 4)
        while FB is well below NBIAS, fading as FB nears it; V1 and V2 are held at VIN until the
        bias core runs; the bias core starts during the ramp
      - startup bench (row startup), with the output's peak printed
-     - met: 4.90% at worst (tt, 1.5 V), peak 1.288 V
+     - met: 4.19% at worst (ss_cold, 2.2 V), peak 1.253 V
    * - 4
      - Phase margin and supply rejection are required extracted, but only the schematic is judged.
      - ships below the main figure
@@ -154,7 +155,8 @@ of their figures are from the schematic.
      - strong-inversion source, sink and 1:4 replica, sized with the matching budget of the
        revised plan and drawn common-centroid
      - own row function_mismatch (30 samples at tt within 1.164 to 1.236 V); offset_sigma (stretch)
-     - met: all 30 samples within 1.191 to 1.218 V; offset sigma 6.21 mV
+     - met: all 30 samples within 1.184 to 1.218 V; offset sigma 8.93 mV, the 8 mV stretch missed
+       (pending, failure 45)
    * - L2
      - Supply rejection 13.6 to 19.1 dB: V2's error against VIN is 12 to 23% and V1's against V2
        5 to 8%; at ss_cold V2 sits on the cascoded amplifier's output floor.
@@ -170,21 +172,24 @@ of their figures are from the schematic.
      - blocks droop
      - Cc over C2 of 1.2 with V2's own capacitance held to 50 fF, budgeted with the inner loop
      - droop bench (droop, droop_stretch)
-     - met: 122.3 to 130.4 mV (the 100 mV stretch missed, pending)
+     - met: 113.6 to 120.8 mV (the 100 mV stretch missed, pending)
    * - L4
      - The start-up peak (1.34 V) and the release overshoot (1.36 V) exceed 1.32 V, the top of the
        range at which 1.2 V standard cells are characterised.
      - risk to the load
      - both printed and held as own rows
      - own rows startup_peak (at most 1.32 V) and release_overshoot (at most 120 mV)
-     - met: start-up peak 1.288 V at worst, release overshoot 103.8 mV at worst
+     - met: start-up peak 1.253 V at worst, release overshoot 97.5 mV at worst
    * - L5
      - The DC operating point fails at ss, 0 C, 1.5 V without the 100 Gohm shunts, and a second
        solution has the pass device off.
      - risk to users
      - the datasheet says how to start the macro in simulation; the AC benches keep their guards
      - datasheet; psrr and loop benches' guards
-     - guards kept; datasheet not written yet
+     - guards kept, now in each AC analysis's own operating point, with five attempts; the
+       extracted netlist as extracted also stops the operating point (shorted dummies, split
+       fingers; design notes, failures 41 and 44), which the datasheet must tell users; datasheet
+       not written yet
    * - L6
      - The loop bench kept the previous load's margin where a measure failed.
      - hides a failure
@@ -197,14 +202,14 @@ of their figures are from the schematic.
      - latent start-up failure
      - a leak of devices within the fitted range
      - startup bench (startup, bias_start)
-     - met: the leak is 40 devices of 0.3u/10u; bias_start 16.5 nA at worst
+     - met: the leak is 40 devices of 0.3u/10u; bias_start 16.7 nA at worst
    * - K1
      - Current and matching compete: a 1:1 replica costs 0.6 uA, a 1:3 replica of small area
        matches to only 0.30%.
      - blocks iq or function under mismatch
      - 1:4 replica with the areas of the revised plan's matching budget, both numbers written
      - iq row; function_mismatch
-     - met: iq 2.399 uA at tt; function_mismatch met (L1)
+     - met: iq 2.392 uA at tt; function_mismatch met (L1)
    * - K2
      - A smaller follower lowers V2, and the common-gate device's gate stack moves x with NBIAS, so
        the device falls to 2 Ut and conducts 4 uS from V2 to x against C2's 12.6 uS.
@@ -228,7 +233,7 @@ of their figures are from the schematic.
      - droop and the inner loop budgeted together (C2 2 pF, Cc 2.4 pF, common-gate pole near
        1.6 MHz with the smaller pass device's follower pole near 6 MHz)
      - loop bench at 60 uA; droop bench
-     - droop met (130.4 mV at worst); pm as in R1
+     - droop met (120.8 mV at worst); pm as in R1
    * - K5
      - Strong-inversion gates of thousands of um2 hold 12 to 20 pF and take 87 to 260 us to charge
        from a 25 to 50 nA diode.
@@ -236,8 +241,8 @@ of their figures are from the schematic.
      - a start-up charge on both gates that stops when the replica carries its current, the
        source's gate no later than the sink's
      - startup bench, with each gate's arrival printed
-     - met: the sink's gate arrives 27.6 to 55.4 us and the source's 38.1 to 68.0 us after the input
-       starts; start-up 4.90% at worst
+     - met: the sink's gate arrives 27.6 to 55.7 us and the source's 38.4 to 68.4 us after the input
+       starts; start-up 4.19% at worst
 
 Review of the revised core plan (N1 to N5)
 ------------------------------------------
@@ -290,7 +295,7 @@ corners and at the crossing ff, 70 C, 1.5 V. No whole circuit was simulated in t
        drain-induced threshold shift turns V2's 1.3 V swing into regulation error; the amplifier's
        block bench prints the tail's voltage and current at ss, 0 C
      - amplifier block bench; regulation bench
-     - met: tail 90 mV at ss_cold, 1.5 V, 60 uA; regulation 1.21 mV at worst
+     - met: tail 90 mV at ss_cold, 1.5 V, 60 uA; regulation 1.16 mV at worst
    * - N5
      - The 40u/2u common-gate device's drain carries 28 fF (overlap 15.7 fF and junction 12.6 fF),
        not 19 fF, which takes Cv2 over its 50 fF.

@@ -2,7 +2,8 @@
 dropped and its parallel fingers merged.
 
 A dummy transistor at the end of a matched row has its drain, gate, source and body on one rail.
-It carries no current, and its capacitances join that rail to itself, so it changes no figure.
+It carries no current, and its capacitances join that rail to itself: dropped, it changes no
+figure but the mismatch draws of the devices after it (failure 45).
 But ngspice's operating point fails with the 68 that the drawn core holds: with them, Newton's
 method, gmin stepping and source stepping all failed at ff_hot, 2.2 V and 60 uA, and the transient
 operating point ended with VOUT at -0.95 V; without them, gmin stepping found 1.2014 V, as on the
@@ -10,7 +11,9 @@ schematic (design notes, failure 41). The extraction also gives each finger of a
 device as a device of its own, 293 where the schematic has 120. With them, gmin stepping still
 failed at some corner and load after any change of the layout; merged into one device a set of
 nets and length, with width, fingers, junction areas and perimeters summed, it converged there,
-and VOUT moved by 26 uV where both converge (design notes, failure 44). signoff's LVS drops shorted
+and VOUT moved by 26 uV where both converge (design notes, failure 44). The kit's threshold
+mismatch scales with a device's whole area, so a merged device draws the spread of its fingers
+together, but other numbers than they did (failure 45). signoff's LVS drops shorted
 dummies and merges parallel devices before it matches; this script does the same before
 simulation, and copies every other line as extracted.
 

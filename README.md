@@ -35,39 +35,40 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
 
 ## Results
 
-From run D in `doc/design_notes.rst` (section Runs of the revised core): `make test` on a clean
-clone, 2026-12-23, which runs `signoff run signoff/ldo_core.toml` and `signoff run
-signoff/skoldo.toml` whole. Every figure is **extracted**: the drawn core (`layout/ldo_core.py`,
+From run I in `doc/design_notes.rst` (section Runs of the revised core): `.ci/run` on a clean
+clone with an empty HOME, 2026-12-23, which runs `signoff run signoff/ldo_core.toml` and `signoff
+run signoff/skoldo.toml` whole. Every figure is **extracted**: the drawn core (`layout/ldo_core.py`,
 capacitance only) inside the schematic of the bias core, the divider and the output capacitor,
-which are not drawn. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V,
-70 C, bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
+which are not drawn; signoff's table calls this "on the schematic" for that reason. Corners: tt
+(1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V, 70 C, bcs); rows marked "both
+inputs" run at 1.5 and 2.2 V at each corner.
 
 | Row | Limit | Worst (extracted) | Where | Status |
 |---|---|---|---|---|
 | function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.2000 to 1.2007 V | tt | met |
-| function, every corner, both inputs | 1.164 to 1.236 V | 1.1995 to 1.2026 V | ss_cold 1.5 V, ff_hot 2.2 V | met |
-| function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1908 to 1.2180 V | tt | met |
-| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 54.2 deg where a run completed | ss_cold, 1.5 V, 60 uA | not measured at 2.2 V and at ff_hot (pending) |
-| iq, no load, 1.8 V | at most 2.5 uA | 2.399 uA | tt | met |
-| psrr, 1 MHz, 60 uA | at least 25 dB | 28.68 dB where measured | ss_cold, 1.5 V | not measured at tt and ff_hot, 2.2 V (pending) |
-| droop, 1 to 60 uA in 5 us | at most 150 mV | 130.4 mV | ss_cold, 1.5 V | met |
-| droop_stretch | at most 100 mV | 130.4 mV | ss_cold, 1.5 V | missed (stretch, pending) |
-| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 103.8 mV | ss_cold, 1.5 V | met |
-| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.21 mV | ff_hot | met |
-| startup, error 50 us after a 10 us ramp | at most 5 % | 4.90 % | tt, 1.5 V | met |
-| startup_peak (own row) | at most 1.32 V | 1.288 V | ff_hot, 1.5 V | met |
-| bias_start, bias current 50 us after the ramp | at least 5 nA | 16.5 nA | ss_cold, 1.5 V | met |
-| offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 6.21 mV | tt | met |
+| function, every corner, both inputs | 1.164 to 1.236 V | 1.1996 to 1.2022 V | ss_cold 1.5 V, ff_hot 1.5 V | met |
+| function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1837 to 1.2183 V | tt | met |
+| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 50.97 deg | ss_cold, 2.2 V, 60 uA | met |
+| iq, no load, 1.8 V | at most 2.5 uA | 2.392 uA | tt | met |
+| psrr, 1 MHz, 60 uA | at least 25 dB | 28.55 dB | ss_cold, 1.5 V | met |
+| droop, 1 to 60 uA in 5 us | at most 150 mV | 120.8 mV | ss_cold, 1.5 V | met |
+| droop_stretch | at most 100 mV | 120.8 mV | ss_cold, 1.5 V | missed (stretch, pending) |
+| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 97.5 mV | ss_cold, 1.5 V | met |
+| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.16 mV | ff_hot | met |
+| startup, error 50 us after a 10 us ramp | at most 5 % | 4.19 % | ss_cold, 2.2 V | met |
+| startup_peak (own row) | at most 1.32 V | 1.253 V | ss_cold, 1.5 V | met |
+| bias_start, bias current 50 us after the ramp | at least 5 nA | 16.7 nA | ss_cold, 1.5 V | met |
+| offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 8.93 mV | tt | missed (stretch, pending) |
 | lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 0.64 V | ss_cold | met |
 | model_psrr | at most 3 dB | not built | | pending |
 
-On the schematic (run S) psrr is 26.45 to 31.6 dB and pm at least 51.5 deg at every corner and
-input; on the extracted core the AC analyses' operating point fails at 2.2 V (design notes, failure
-32 and Rows still open). The verdict of skoldo's run is SIGNOFF OPEN: everything that fails stands in
-`signoff/pending`, which also lists what is not built yet (the model and its bench, the datasheet,
-the model fault). Only SIGNOFF PASS is signed off. `signoff/ldo_core.toml` judges the drawn core
-alone: DRC in the kit's KLayout deck, LVS, extraction, psrr extracted and the planted layout fault;
-its verdict in run D is SIGNOFF OPEN, with DRC, LVS, extraction and the fault passed and psrr open as above. The floorplan and its matching are in `doc/core_layout.rst`.
+The verdict of skoldo's run is SIGNOFF OPEN: what fails stands in `signoff/pending`, which also
+lists what is not built yet (the model and its bench, the datasheet, the model fault). Only SIGNOFF
+PASS is signed off. `signoff/ldo_core.toml` judges the drawn core alone: DRC in the kit's KLayout
+deck, LVS, extraction, psrr extracted and the planted layout fault; its verdict in run I is SIGNOFF
+PASS. At the crossings of the specification's ranges (ss at 70 C, ff at 0 C, and the passives
+against the transistors; run H) every row is met. The whole `.ci/run` took under 5 minutes. The
+floorplan and its matching are in `doc/core_layout.rst`.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
@@ -96,9 +97,10 @@ what the project uses and runs `make test`.
   layout fault), `extra/crossings.toml` (the crossings of the specification's ranges, run by hand
   outside CI) and `pending`.
 - `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells; `sim_netlist.py`,
-  which writes the extracted core that the benches simulate, signoff's extraction less its 68 shorted
-  dummies, which stop ngspice's operating point and change no figure (`make extract`,
-  `build/sim/ldo_core.spice`); and `plot.py`, which draws `doc/ldo_core_layout.png`.
+  which writes the extracted core that the benches simulate (`make extract`,
+  `build/sim/ldo_core.spice`): signoff's extraction less its 68 shorted dummies, with its parallel
+  fingers merged, because ngspice's operating point failed on the netlist as extracted (design
+  notes, failures 41 and 44); and `plot.py`, which draws `doc/ldo_core_layout.png`.
 - `tests/`: pytest checks on the project's files and on `layout/sim_netlist.py`; `tests/faults/`
   holds the planted circuit and layout faults, `tests/cases/` the netlists that the tests feed it.
 - `doc/`: `design_review.rst` (review faults and how each is covered), `design_notes.rst` (each
