@@ -25,7 +25,8 @@ IZ 0 v2 dc 0 ac 0
 * A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
 * 10 Mohm, gmin stepping failed at some corner and load. Its 10 nS is a 3000th of the output's
 * admittance at the lowest unity-gain crossing (250 pF at 20 kHz, 31 uS), and it carries under
-* 30 pA at the operating point, against a load of 1 uA or more.
+* 30 pA at the operating point, against a load of 1 uA or more; the fourth attempt's 10 Mohm is
+* still a 300th of that admittance.
 RPIN vout vpin 100meg
 VPIN vpin 0 1.2
 

@@ -20,7 +20,8 @@ XDUT vin vout vref 0 skoldo
 * A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
 * 10 Mohm, gmin stepping failed at some corner and load (loop bench). Its 10 nS is a 150,000th of
 * the output capacitor's admittance at 1 MHz and a 300th of it at 1 kHz, the sweep's lowest
-* frequency, and it carries under 30 pA at the operating point, against the load's 60 uA.
+* frequency, and it carries under 30 pA at the operating point, against the load's 60 uA; the
+* fourth attempt's 10 Mohm is a 15,000th of it at 1 MHz.
 RPIN vout vpin 100meg
 VPIN vpin 0 1.2
 
