@@ -378,8 +378,24 @@ Failures found at the crossings
     mV, without them and with split fingers 11.18 mV, merged 8.93 mV (``signoff sim ... offset
     --corner tt``, 2026-12-23, scratch runs of the same circuit). Every sample of function_mismatch
     stays within 1.164 to 1.236 V in each.
-    Not mended: the stretch row gates nothing, and the spread of the estimate is larger than the
-    row's distance to it. It stands in ``signoff/pending`` with its figure.
+    Analysis (the same offset bench with the kit's mismatch switched off, mm_ok=0, on all but one
+    group of the core's devices, 30 samples at tt, extracted, scratch netlists): the bias core and
+    the divider alone give 1.4 mV, the amplifier 2.7 mV with them, the current buffer 9.2 mV, of
+    which its source and P diode 7.4 mV and its sink, replica, reference and knee 6.8 mV. The
+    branch's source-sink difference is what the stretch row reads; in strong inversion its current
+    mismatch falls with the units' length, not their width.
+    Attempts, each on the schematic in a scratch copy (``signoff sim signoff/skoldo.toml offset
+    startup --corner tt,ss_cold --schematic``, 2026-12-23; the unchanged schematic gives 8.51 mV at
+    tt and a start-up error of 7.7% at ss_cold, without the drawn wiring):
+    1. source and P diode strings of ten 10 um units in series instead of five: 7.89 mV at tt, 8.79
+       mV at ss_cold; the start-up fails (VOUT runs to VIN, 25 to 80%).
+    2. sink, replica, reference and knee strings twice as long: 7.53 mV at tt, 8.37 mV at ss_cold;
+       the start-up fails (17 to 106%).
+    3. both: 5.75 mV at tt and 6.40 mV at ss_cold, the stretch met; the start-up fails (11 to 109%):
+       the branch's large gates take twice the charge, and their start-up charge would have to be
+       redesigned, with the layout's two arrays twice as long.
+    Not mended: the stretch row gates nothing, and what meets it breaks the start-up row. It stands
+    in ``signoff/pending`` with its best figure on the design as built, 8.93 mV (run I).
 
 Rows still open
 ---------------
