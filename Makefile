@@ -30,7 +30,8 @@ bench: extract
 layout:
 	$(KLAYOUT) -zz -r layout/ldo_core.py
 
-# signoff's extraction less its shorted dummies, which stop ngspice's operating point (layout/sim_netlist.py)
+# signoff's extraction less its shorted dummies and with its parallel fingers merged, without which
+# ngspice's operating point failed (layout/sim_netlist.py)
 # (core_netlist empty: signoff's own extraction, not the netlist that this writes)
 extract: layout
 	$(SIGNOFF) extract signoff/ldo_core.toml ldo_core -D core_netlist= --to build/magic
