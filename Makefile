@@ -7,6 +7,9 @@
 #   make layout   the core's GDS from layout/ldo_core.py (build/gds/ldo_core.gds, a few seconds)
 #   make extract  the extracted core as the benches simulate it (build/sim/ldo_core.spice)
 #   make picture  doc/ldo_core_layout.png from that GDS
+#   make records  the model at 1 to 60 uA and every corner: PSRR, loop gain and noise (build/records, 10 minutes)
+#   make curves   load step and start-up waveforms of the extracted core, tt, 1.8 V (build/curves, a minute)
+#   make plots    the datasheet's curves, doc/*.png, from build/curves and the model's records in build/records
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -18,7 +21,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim bench layout extract picture test pytest signoff pending clean
+.PHONY: sim bench layout extract picture records curves plots test pytest signoff pending clean
 
 sim: extract
 	$(SIGNOFF) sim signoff/skoldo.toml function --corner tt
@@ -39,6 +42,20 @@ extract: layout
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/plot.py
+
+# the model's sweeps, one corner after another, each in its own run folder
+RECORD_CORNERS ?= tt ss_cold ff_hot
+records: extract
+	@set -e; for c in $(RECORD_CORNERS); do \
+	  $(SIGNOFF) sim signoff/extra/records.toml model_records --corner $$c --out build/records/$$c; done
+
+# the droop and start-up benches write their waveforms into their run folders
+curves: extract
+	$(SIGNOFF) sim signoff/skoldo.toml droop --corner tt --at vdd=1.8 --out build/curves/droop
+	$(SIGNOFF) sim signoff/skoldo.toml startup --corner tt --at vdd=1.8 --out build/curves/startup
+
+plots:
+	$(PYTHON) doc/plots.py
 
 test: extract pytest signoff pending
 

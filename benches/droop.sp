@@ -13,6 +13,8 @@ ILOAD vout 0 pwl(0 0 10u 1u 300u 1u 305u 60u 500u 60u 505u 1u)
 XDUT vin vout vref 0 skoldo
 
 .control
+* A source's current is kept over time only when saved by name, and all keeps every node as before.
+save all @iload[current]
 tran 0.05u 700u
 meas tran vbefore find v(vout) at=300u
 meas tran vlow min v(vout) from=300u to=500u
@@ -21,5 +23,9 @@ meas tran vhigh max v(vout) from=500u to=700u
 let droop_mv = (vbefore - vlow)*1000
 let overshoot_mv = (vhigh - vloaded)*1000
 print droop_mv overshoot_mv
+
+* waveform for the datasheet's curves, in the run folder
+set wr_singlescale wr_vecnames
+wrdata load_step.txt v(vout) @iload[current]
 .endc
 .end

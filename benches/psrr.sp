@@ -56,6 +56,16 @@ foreach attempt 1 2 3 4 5
     let fb_err_mv = (v(xdut.fb) - v(vout)/2)*1000
     let op_attempt = $attempt
     print vout_op fb_err_mv op_attempt
+    * operating point of the nets between blocks, where the model biases its block benches
+    let op_vin = v(vin)
+    let op_vref = v(vref)
+    let op_fb = v(xdut.fb)
+    let op_v2 = v(xdut.v2)
+    let op_v1 = v(xdut.xcore.v1)
+    let op_kick = v(xdut.xcore.kick)
+    let op_nbias = v(xdut.nbias)
+    let op_pbias = v(xdut.pbias)
+    print op_vin op_vref op_fb op_v2 op_v1 op_kick op_nbias op_pbias
   end
   setplot $acplot
   if $accepted = 1
@@ -68,6 +78,11 @@ if $accepted = 0
 end
 
 let rejection = -vdb(vout)
+
+* rejection curve for the model's records, in the run folder
+set wr_singlescale wr_vecnames
+wrdata psrr_curve.txt rejection
+
 meas ac psrr_db find rejection at=1meg
 meas ac psrr_100k_db find rejection at=100k
 meas ac psrr_10k_db find rejection at=10k

@@ -48,6 +48,10 @@ meas tran vrep find v(rep) at=60u
 let bias_na = vdegen/vrep*25
 print bias_na
 
+* ramp waveform for the datasheet's curves, in the run folder
+set wr_singlescale wr_vecnames
+wrdata startup_ramp.txt v(vin) v(vout)
+
 * supply already up, bias core held at zero
 alterparam held=1
 reset

@@ -397,6 +397,39 @@ Failures found at the crossings
     Not mended: the stretch row gates nothing, and what meets it breaks the start-up row. It stands
     in ``signoff/pending`` with its best figure on the design as built, 8.93 mV (run I).
 
+46. The model's first cut read 29.1 dB against the transistors' 30.8 dB (tt, 60 uA, the schematic's
+    psrr bench) with PBIAS held to VIN. Cause: PBIAS follows VIN to only 99.3% at 1 MHz, because the
+    bias core drives it through a 0.53 uS diode against 3.6 pF of bypass and gates, and its lag
+    raises the follower's source current with VIN, which lifts V1 towards VIN. The follower's source
+    alone moves 16 uS of current per volt of PBIAS into V1, against its 22 uS follower. Joining the
+    block benches' own admittances (scratch, 2026-12-24) gave 29.10 dB with PBIAS on VIN, 30.78 dB
+    with PBIAS as a node, and 30.84 dB with NBIAS, KICK and VREF as nodes too, which is the
+    transistors' figure. Fix: PBIAS and NBIAS are nodes of the model, loaded by every block's bench
+    (``BiasLines``); KICK and VREF stay quiet, which costs 0.01 dB.
+47. The drawn core's wiring in the model moved it away from the transistors. The schematic blocks
+    joined with the extracted wiring capacitors, each to a net inside a block stamped as that net
+    moves in its own block bench, gave 27.7 dB at tt (the exact join, leaving out the wiring of x
+    and of Mf's gate) and 25.8 dB with the model's first figures (scratch, 2026-12-24), against
+    30.4 dB on the extracted transistors and 30.8 dB on the schematic ones. Extraction costs the
+    transistors 0.45 dB; the wiring added to the schematic blocks cost 3.1 dB. The cause was not
+    found. It is consistent with the schematic devices' junction estimates standing in for part of
+    the wiring, but that was not measured. Fix: the model leaves the wiring out. Its blocks are the
+    core's schematic blocks at the extracted circuit's own operating point, and the row model_psrr
+    compares that with the extracted transistors.
+48. The model's figures alone miss its rejection below 100 kHz: 54.9 dB at 1 kHz and 37.1 dB at 10
+    kHz, against 70.7 and 33.9 dB for the exact join of the same benches (tt, 60 uA). Cause: the
+    current buffer's source and sink gates (tens of pF on nA-level diodes) and the bias core follow
+    VIN with lags between a few kHz and a few hundred kHz, which a conductance read at 10 Hz and a
+    capacitance read at 1 MHz do not describe. Fix: what each block's bench measured beyond its
+    figures is kept as residual paths of the model, interpolated between the bench's points, so the
+    whole model joins the benches exactly at them. The figures alone still give the 1 MHz rejection
+    within 0.05 dB at tt, and the model prints both (psrr_db and psrr_figures_db).
+49. The planted fault (C2's bottom plate on ground) did not run as a patch of the schematic alone:
+    signoff refuses an extracted netlist that does not match the patched schematic ("port GND lacks
+    1 cap_cmim bottom plate"), and gives the row no value, which is no catch. Fix: the patch moves
+    the plate in ``layout/ldo_core.py`` too and rebuilds the extraction (``make extract``), so the
+    transistors see the fault as the model does (1.1 and 1.06 dB at tt, scratch, 2026-12-24).
+
 Rows still open
 ---------------
 

@@ -92,9 +92,12 @@ def test_every_row_figure_is_printed_by_its_bench():
     rows, benches = locked_rows()
     for row in rows:
         bench, figure = row["figure"].split(".")
-        if bench == "model":
-            continue  # the model's bench is not built yet; it stands in signoff/pending
         assert bench in benches, f"row {row['name']}: no bench {bench}"
+        if "command" in benches[bench]:
+            script = ROOT / benches[bench]["command"].split()[1]
+            assert re.search(rf'report\(\s*"{figure}"', script.read_text()), \
+                f"row {row['name']}: {figure} is not reported by {script.name}"
+            continue
         deck = (ROOT / benches[bench]["deck"]).read_text()
         assert re.search(rf"(meas\s+\w+\s+{figure}\b|let\s+{figure}\b|print\s+.*\b{figure}\b)", deck), \
             f"row {row['name']}: {figure} is not made in {benches[bench]['deck']}"
@@ -103,6 +106,8 @@ def test_every_row_figure_is_printed_by_its_bench():
 def test_benches_include_the_whole_regulator():
     _, benches = locked_rows()
     for bench in benches.values():
+        if "command" in bench:
+            continue
         deck = (ROOT / bench["deck"]).read_text()
         assert ".include ../circuits/skoldo.spice" in deck, f"{bench['deck']} does not include circuits/skoldo.spice"
 
@@ -114,8 +119,10 @@ def test_fault_patches_say_so_and_apply(tmp_path):
     for fault in faults:
         patch = ROOT / fault["patch"]
         assert "deliberate test bug" in patch.read_text().splitlines()[0]
-        shutil.copytree(CIRCUITS, tmp_path / "circuits")
-        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=tmp_path,
+        copy = tmp_path / patch.stem
+        shutil.copytree(CIRCUITS, copy / "circuits")
+        shutil.copytree(ROOT / "layout", copy / "layout")
+        result = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(patch)], cwd=copy,
                                 capture_output=True, text=True)
         assert result.returncode == 0, result.stdout + result.stderr
 

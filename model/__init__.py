@@ -1,0 +1,1 @@
+"""skoldo's model of errors and noise."""
