@@ -116,7 +116,7 @@ The first part is real: V2's capacitive divider against its capacitance to groun
 (Cv2), and the pass device's channel conductance. The second is in quadrature: V1's lag behind V2
 through the follower (C1g is V1's capacitance to ground-referenced nodes), less the common-gate
 device's output conductance, which pulls V2 the other way. The inner loop at 60 uA crosses near
-0.8 MHz, and with its two poles |1 + Ta| is about 0.8 there. For 27 dB on the schematic (2 dB kept
+0.8 MHz, and with its two poles ``|1 + Ta|`` is about 0.8 there. For 27 dB on the schematic (2 dB kept
 for extraction):
 
 .. list-table::

@@ -12,6 +12,27 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
+Run J: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-24 (4 min 57 s), on commit
+8b2dcb1, which adds the model, its bench and the fault of failure 49; extracted, and model for the
+model's rows. Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF PASS, 15 of 15 spec items and both
+faults, with the two stretch rows printed as missed. Every transistor figure equals run I's. The
+datasheet's electrical characteristics are from this run.
+
+Run R: the model's records, ``signoff sim signoff/extra/records.toml model_records --corner C`` for
+C in tt, ss_cold and ff_hot (``make records``), 2026-12-24, on the code of commit 8b2dcb1; model,
+with the extracted transistors' own PSRR curve from each load's circuit bench. Its figures are
+``doc/model.rst``'s and the datasheet's curves.
+
+Run W: the datasheet's waveforms, ``make curves`` (the droop and start-up benches at tt, 1.8 V),
+2026-12-24; extracted. Droop 117.4 mV, overshoot 96.4 mV, start-up error 2.01%, peak 1.228 V.
+
+Run Q: the block benches' operating point at no load, tt, 1.8 V, with each block's current from
+VIN (a scratch script on the model's block deck, 2026-12-24); schematic blocks at the extracted
+circuit's operating point. Its sum, 2392.6 nA, equals run J's quiescent current.
+
+Run N: ``.noise`` of the whole extracted circuit at tt, 60 uA, 10 Hz to 10 MHz (a scratch deck made
+from the model bench's circuit deck, 2026-12-24): 660 uV rms from 10 Hz to 100 kHz.
+
 Run I: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-23, on the commit that carries
 failures 41 to 44, which runs ``signoff run signoff/ldo_core.toml`` and ``signoff run
 signoff/skoldo.toml`` whole; extracted. Its figures are the README's table and the tables below.
@@ -387,6 +408,7 @@ Failures found at the crossings
     Attempts, each on the schematic in a scratch copy (``signoff sim signoff/skoldo.toml offset
     startup --corner tt,ss_cold --schematic``, 2026-12-23; the unchanged schematic gives 8.51 mV at
     tt and a start-up error of 7.7% at ss_cold, without the drawn wiring):
+
     1. source and P diode strings of ten 10 um units in series instead of five: 7.89 mV at tt, 8.79
        mV at ss_cold; the start-up fails (VOUT runs to VIN, 25 to 80%).
     2. sink, replica, reference and knee strings twice as long: 7.53 mV at tt, 8.37 mV at ss_cold;
@@ -394,6 +416,7 @@ Failures found at the crossings
     3. both: 5.75 mV at tt and 6.40 mV at ss_cold, the stretch met; the start-up fails (11 to 109%):
        the branch's large gates take twice the charge, and their start-up charge would have to be
        redesigned, with the layout's two arrays twice as long.
+
     Not mended: the stretch row gates nothing, and what meets it breaks the start-up row. It stands
     in ``signoff/pending`` with its best figure on the design as built, 8.93 mV (run I).
 
@@ -429,6 +452,18 @@ Failures found at the crossings
     1 cap_cmim bottom plate"), and gives the row no value, which is no catch. Fix: the patch moves
     the plate in ``layout/ldo_core.py`` too and rebuilds the extraction (``make extract``), so the
     transistors see the fault as the model does (1.1 and 1.06 dB at tt, scratch, 2026-12-24).
+
+Open points
+-----------
+
+**Mid-frequency rejection of the drawn core.** Between about 7 and 32 kHz the extracted circuit
+rejects 20.6 to 28.7 dB over the loads and corners (run R; 20.6 dB at ff_hot, 1 uA, 31.6 kHz), where
+the schematic blocks, joined exactly by the model, give about 28 dB, and at 1 kHz 47 to 53 dB
+against about 70 dB. At 1 MHz the two agree within 0.7 dB. The specification holds rejection at 1
+MHz only, so no row is missed, and the datasheet gives the extracted curve. The cause was not
+established; a wiring capacitance of tens of fF is too small to matter at 1 kHz on any net of the
+loop itself, so the nA-level bias gates of the current buffer, whose lanes run beside nets that
+follow VIN, are the first place to look.
 
 Rows still open
 ---------------

@@ -188,8 +188,8 @@ of their figures are from the schematic.
      - datasheet; psrr and loop benches' guards
      - guards kept, now in each AC analysis's own operating point, with five attempts; the
        extracted netlist as extracted also stops the operating point (shorted dummies, split
-       fingers; design notes, failures 41 and 44), which the datasheet must tell users; datasheet
-       not written yet
+       fingers; design notes, failures 41 and 44); the datasheet's section on simulating skoldo
+       gives the node sets, tolerances, pin and check, and the netlist clean-up
    * - L6
      - The loop bench kept the previous load's margin where a measure failed.
      - hides a failure

@@ -59,25 +59,42 @@ def nodeset_lines(blocks, op):
     return lines
 
 
+def held_block(block, op, terminated=None):
+    """A block's instance with a source on each port at the operating point.
+
+    The port on net 'terminated' goes to its source through a noiseless 1 ohm instead, and its
+    source gets an AC value, which a noise analysis needs as its input. Returns the lines and each
+    source's (net, name)."""
+    lines, nodes, sources = [], [], []
+    for index, net in enumerate(block.nets):
+        if net == "gnd":
+            nodes.append("0")
+            continue
+        if net not in COLUMNS:
+            raise design.DesignError(f"{block.name}: net {net} is not one the model knows")
+        node = port_node(block, index)
+        nodes.append(node)
+        if net == terminated and not any(kind == terminated for kind, _ in sources):
+            lines.append(f"R{node} {node} {node}_dc {NOISE_OHMS} noisy=0")
+            lines.append(f"V{node} {node}_dc 0 dc {op[net]:.9g} ac 1")
+        else:
+            lines.append(f"V{node} {node} 0 dc {op[net]:.9g} ac 0")
+        sources.append((net, f"V{node}"))
+    lines.append(instance_line(block, nodes))
+    return lines, sources
+
+
 def ac_deck(blocks, op, include_lines):
     """Every block with a source on each of its ports; one AC run per driven net."""
     lines = ["skoldo model: block admittances", *include_lines, ""]
     sources = {net: [] for net in COLUMNS}
     saved = []
     for block in blocks:
-        nodes = []
-        for index, net in enumerate(block.nets):
-            if net == "gnd":
-                nodes.append("0")
-                continue
-            if net not in sources:
-                raise design.DesignError(f"{block.name}: net {net} is not one the model knows")
-            node = port_node(block, index)
-            nodes.append(node)
-            lines.append(f"V{node} {node} 0 dc {op[net]:.9g} ac 0")
-            sources[net].append(f"V{node}")
-            saved.append(f"i(V{node})")
-        lines.append(instance_line(block, nodes))
+        block_lines, held = held_block(block, op)
+        lines += block_lines
+        for net, name in held:
+            sources[net].append(name)
+            saved.append(f"i({name})")
         saved += [f"v({block.name}.{inner})" for inner in PROBES.get(block.model, ())]
     lines += nodeset_lines(blocks, op)
 
@@ -166,20 +183,14 @@ def noise_deck(blocks, op, include_lines):
     lines = ["skoldo model: block noise", *include_lines, "", ".option sparse"]
     outputs = []
     for block in blocks:
-        nodes = []
-        for index, net in enumerate(block.nets):
-            if net == "gnd":
-                nodes.append("0")
-                continue
-            node = port_node(block, index)
-            nodes.append(node)
-            if NOISE_NETS.get(block.model) == net and block.name not in [name for name, _ in outputs]:
-                lines.append(f"R{node} {node} {node}_dc {NOISE_OHMS} noisy=0")
-                lines.append(f"V{node} {node}_dc 0 dc {op[net]:.9g} ac 1")
-                outputs.append((block.name, node))
-            else:
-                lines.append(f"V{node} {node} 0 dc {op[net]:.9g}")
-        lines.append(instance_line(block, nodes))
+        terminated = NOISE_NETS.get(block.model)
+        block_lines, held = held_block(block, op, terminated)
+        lines += block_lines
+        names = [name for net, name in held if net == terminated]
+        if terminated and not names:
+            raise design.DesignError(f"{block.name} has no port on {terminated}")
+        if names:
+            outputs.append((block.name, names[0][1:]))
     lines += nodeset_lines(blocks, op)
     lines += ["", ".control", "set wr_singlescale", "set wr_vecnames"]
 

@@ -35,15 +35,19 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
 
 ## Results
 
-From run I in `doc/design_notes.rst` (section Runs of the revised core): `.ci/run` on a clean
-clone with an empty HOME, 2026-12-23, which runs `signoff run signoff/ldo_core.toml` and `signoff
-run signoff/skoldo.toml` whole. Every figure is **extracted**: the drawn core (`layout/ldo_core.py`,
-capacitance only) inside the schematic of the bias core, the divider and the output capacitor,
-which are not drawn; signoff's table calls this "on the schematic" for that reason. Corners: tt
-(1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V, 70 C, bcs); rows marked "both
-inputs" run at 1.5 and 2.2 V at each corner.
+The integrator's view, with the pins, the electrical characteristics, the curves and how to
+simulate the macro, is the datasheet, `doc/datasheet.rst`. The model of errors and noise is
+described in `doc/model.rst`.
 
-| Row | Limit | Worst (extracted) | Where | Status |
+From run J in `doc/design_notes.rst` (section Runs of the revised core): `.ci/run` on a clean
+clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/ldo_core.toml` and `signoff
+run signoff/skoldo.toml` whole. Every transistor figure is **extracted**: the drawn core
+(`layout/ldo_core.py`, capacitance only) inside the schematic of the bias core, the divider and the
+output capacitor, which are not drawn; signoff's table calls this "on the schematic" for that
+reason. The model's rows are marked **model**. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C,
+wcs), ff_hot (ff, 2.2 V, 70 C, bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
+
+| Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.2000 to 1.2007 V | tt | met |
 | function, every corner, both inputs | 1.164 to 1.236 V | 1.1996 to 1.2022 V | ss_cold 1.5 V, ff_hot 1.5 V | met |
@@ -60,29 +64,33 @@ inputs" run at 1.5 and 2.2 V at each corner.
 | bias_start, bias current 50 us after the ramp | at least 5 nA | 16.7 nA | ss_cold, 1.5 V | met |
 | offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 8.93 mV | tt | missed (stretch, pending) |
 | lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 0.64 V | ss_cold | met |
-| model_psrr | at most 3 dB | not built | | pending |
+| model_psrr, model against transistors, PSRR at 1 MHz, 60 uA | at most 3 dB | 0.66 dB (model) | ff_hot | met |
+| model_psrr_db (own row), the model's PSRR at 1 MHz, 60 uA | at least 25 dB | 28.87 dB (model) | ss_cold | met |
 
-The verdict of skoldo's run is SIGNOFF OPEN: what fails stands in `signoff/pending`, which also
-lists what is not built yet (the model and its bench, the datasheet, the model fault). Only SIGNOFF
-PASS is signed off. `signoff/ldo_core.toml` judges the drawn core alone: DRC in the kit's KLayout
-deck, LVS, extraction, psrr extracted and the planted layout fault; its verdict in run I is SIGNOFF
-PASS. At the crossings of the specification's ranges (ss at 70 C, ff at 0 C, and the passives
-against the transistors; run H) every row is met. The whole `.ci/run` took under 5 minutes. The
-floorplan and its matching are in `doc/core_layout.rst`.
+Both verdicts of run J are SIGNOFF PASS. Only SIGNOFF PASS is signed off. The two stretch rows are
+printed as missed and gate nothing; they stand in `signoff/pending` with their best figures and
+attempts. `signoff/skoldo.toml` also plants two circuit faults (a dead start-up device, and C2's
+bottom plate on ground, which must move the model's own rejection), and both are caught.
+`signoff/ldo_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck, LVS,
+extraction, psrr extracted and the planted layout fault. At the crossings of the specification's
+ranges (ss at 70 C, ff at 0 C, and the passives against the transistors; run H) every row is met.
+The whole `.ci/run` took 5 minutes. The floorplan and its matching are in `doc/core_layout.rst`.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
 ## Set-up
 
 The project needs the machine's `signoff` command (the project's sign-off; read `signoff help`),
-ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with pytest runs the tests.
+ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and scipy runs
+the model, pytest runs the tests, and matplotlib draws the datasheet's curves.
 
     make sim     # the function bench at tt; prints VOUT at the end of each load segment
     make layout  # build/gds/ldo_core.gds from layout/ldo_core.py
     make extract # build/sim/ldo_core.spice, the extracted core as the benches simulate it
     make test    # the layout, the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
 
-`make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing. `.ci/run` installs
+`make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing. `make records`
+(about ten minutes), `make curves` and `make plots` redraw the datasheet's curves. `.ci/run` installs
 what the project uses and runs `make test`.
 
 ## Layout of the repository
@@ -90,19 +98,25 @@ what the project uses and runs `make test`.
 - `circuits/`: one block a file, hand-written SPICE subcircuits, with the reason for each size beside
   the device; `skoldo.spice` is the top (VIN VOUT VREF GND).
 - `benches/`: plain ngspice decks, one for each row; each includes `circuits/skoldo.spice` and prints
-  the row's figure. `benches/blocks/` holds the block benches used while designing.
+  the row's figure. `benches/model.py` is the model's bench, a command that simulates every block
+  alone at the whole circuit's operating point. `benches/blocks/` holds the block benches used while
+  designing.
+- `model/`: the model of errors and noise (`doc/model.rst`): block benches, each block's figures,
+  and the regulator's small-signal equations.
 - `signoff/`: `skoldo.limits.toml` and `ldo_core.limits.toml` (the specification's corners and
   rows, locked copies), `skoldo.toml` (cells, the core's layout, benches, the project's own rows and
   the planted circuit fault), `ldo_core.toml` (the drawn core, judged extracted, with the planted
   layout fault), `extra/crossings.toml` (the crossings of the specification's ranges, run by hand
-  outside CI) and `pending`.
+  outside CI), `extra/records.toml` (the model's sweeps, `make records`) and `pending`.
 - `layout/`: `ldo_core.py`, the script that draws the core with the kit's PCells; `sim_netlist.py`,
   which writes the extracted core that the benches simulate (`make extract`,
   `build/sim/ldo_core.spice`): signoff's extraction less its 68 shorted dummies, with its parallel
   fingers merged, because ngspice's operating point failed on the netlist as extracted (design
   notes, failures 41 and 44); and `plot.py`, which draws `doc/ldo_core_layout.png`.
-- `tests/`: pytest checks on the project's files and on `layout/sim_netlist.py`; `tests/faults/`
-  holds the planted circuit and layout faults, `tests/cases/` the netlists that the tests feed it.
-- `doc/`: `design_review.rst` (review faults and how each is covered), `design_notes.rst` (each
-  design failure, its cause and fix, and the recorded runs) and `core_layout.rst` (the core's
-  floorplan, matching and how to change a device).
+- `tests/`: pytest checks on the project's files, on `layout/sim_netlist.py` and on the model;
+  `tests/faults/` holds the planted circuit and layout faults, `tests/cases/` the inputs that the
+  tests feed them.
+- `doc/`: `datasheet.rst`, `model.rst`, `design_review.rst` (review faults and how each is
+  covered), `design_notes.rst` (each design failure, its cause and fix, and the recorded runs),
+  `core_layout.rst` (the core's floorplan, matching and how to change a device), and the curves,
+  drawn by `plots.py` from the runs that the datasheet names.
