@@ -7,12 +7,11 @@ import numpy as np
 from . import blocks, characterise, design, spice
 from .regulator import SIGNAL, SUPPLY, Regulator, ResidualPath
 
-# the block instances, by subcircuit
-PARTS = {"amplifier": "ldo_ea", "buffer": "ldo_cbuf", "follower": "ldo_buf", "pass_device": "ldo_pass",
-         "feed_forward": "ldo_ff", "divider": "ldo_divider", "output": "ldo_cout"}
-FITS = {"amplifier": blocks.Amplifier, "buffer": blocks.CurrentBuffer, "follower": blocks.Follower,
-        "pass_device": blocks.PassDevice, "feed_forward": blocks.FeedForward, "divider": blocks.Divider,
-        "output": blocks.OutputCapacitor}
+# each role of the model: the subcircuit that fills it, and its figures
+ROLES = {"amplifier": ("ldo_ea", blocks.Amplifier), "buffer": ("ldo_cbuf", blocks.CurrentBuffer),
+         "follower": ("ldo_buf", blocks.Follower), "pass_device": ("ldo_pass", blocks.PassDevice),
+         "feed_forward": ("ldo_ff", blocks.FeedForward), "divider": ("ldo_divider", blocks.Divider),
+         "output": ("ldo_cout", blocks.OutputCapacitor)}
 
 
 def run_circuit(folder, bench, include_lines, circuits, load):
@@ -34,17 +33,15 @@ def fit(folder, parts, op, include_lines):
     noise = characterise.measure_noise(folder, parts, op, include_lines, frequency)
     benches = {part.name: blocks.Bench(frequency, admittance[part.name], probe[part.name]) for part in parts}
 
-    by_model = {}
-    for part in parts:
-        by_model.setdefault(part.model, []).append(part.name)
-    figures = {}
-    for role, model in PARTS.items():
-        names = by_model.get(model, [])
-        if len(names) != 1:
-            raise design.DesignError(f"the model needs one {model}, the circuit has {len(names)}")
-        figures[role] = FITS[role].fit(benches[names[0]])
+    figures, names = {}, {}
+    for role, (model, kind) in ROLES.items():
+        found = [part.name for part in parts if part.model == model]
+        if len(found) != 1:
+            raise design.DesignError(f"the model needs one {model}, the circuit has {len(found)}")
+        names[role] = found[0]
+        figures[role] = kind.fit(benches[found[0]])
     regulator = Regulator(**figures, bias=blocks.BiasLines.fit(list(benches.values())))
-    regulator.residuals = residual_paths(regulator, benches, {role: by_model[model][0] for role, model in PARTS.items()})
+    regulator.residuals = residual_paths(regulator, benches, names)
 
     # noise currents by the model's node
     densities = {}
