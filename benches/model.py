@@ -84,7 +84,19 @@ def main():
         suffix = "" if number == 0 else f"_{load}"
         report(f"gate_err_v2_pct{suffix}", 100 * error_v2)
         report(f"gate_err_v1_pct{suffix}", 100 * error_v1)
-        report(f"zout_ohm{suffix}", abs(model.output_impedance(REFERENCE_HZ)))
+
+        # rejection as 1/|Z I|: output impedance and the current that ripple drives into a held VOUT
+        impedance = abs(model.output_impedance(REFERENCE_HZ))
+        held, _ = model.supply_current_held(REFERENCE_HZ)
+        report(f"zout_ohm{suffix}", impedance)
+        report(f"held_current_us{suffix}", abs(held) * 1e6)
+        report(f"psrr_from_zi_db{suffix}", -20 * np.log10(impedance * abs(held)))
+
+        # the inner loop's and the side paths' own figures at 1 MHz
+        s = 2j * np.pi * REFERENCE_HZ
+        report(f"branch_pole_mhz{suffix}", model.buffer.input_pole_hz() / 1e6)
+        report(f"mf_coupling{suffix}", abs(model.feed_forward.coupling(s)))
+        report(f"divider_ratio{suffix}", abs(model.divider.ratio(s, model.amplifier.c_fb)))
         report(f"crossover_khz{suffix}", crossing / 1e3)
         report(f"divider_noise_ratio{suffix}", divider_ratio)
 

@@ -465,6 +465,12 @@ established; a wiring capacitance of tens of fF is too small to matter at 1 kHz 
 loop itself, so the nA-level bias gates of the current buffer, whose lanes run beside nets that
 follow VIN, are the first place to look.
 
+**The divider's ratio above its corner.** The model reads 0.395 at 1 MHz (``signoff sim
+signoff/skoldo.toml model --corner tt``, 2026-12-24, which prints divider_ratio) rather than one
+half: the amplifier's input, 0.28 pF from FB, outweighs what the lower plate's smaller size makes
+up for. The main loop loses about 2 dB above 35 kHz; every phase margin is met with it. A lower
+plate about 0.3 pF smaller would restore one half; it was not tried.
+
 Rows still open
 ---------------
 

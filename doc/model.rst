@@ -46,7 +46,10 @@ and the feed-forward path from V1 through Mf.
 The output impedance is VOUT per ampere drawn from it with the loop closed. The supply rejection
 is VIN over VOUT with the loop closed. It can be read as ``1 / |Z I|``, where Z is the output impedance
 and I is the current that one volt of ripple drives into a held VOUT. Nearly all of I is the pass
-device's gm times its gate error (V2 against VIN, and V1 against V2) plus its gds.
+device's gm times its gate error (V2 against VIN, and V1 against V2) plus its gds. The bench prints
+both (zout_ohm, held_current_us) and the rejection that they give (psrr_from_zi_db), which equals
+psrr_db, as well as the gate errors with the loop closed (gate_err_v2_pct, gate_err_v1_pct), the
+branch's input pole, Mf's coupling and the divider's ratio at 1 MHz.
 
 The output noise is the sum, in power, of each block's noise current times the closed loop's
 transimpedance from its net to VOUT. The blocks are taken as uncorrelated, and NBIAS's own noise is
@@ -117,6 +120,11 @@ Output noise from 10 Hz to 100 kHz at 60 uA and tt is 652 uV rms in the model (r
 84 uV and the divider 60 uV; the follower, the pass device and Mf give under 12 uV each. The
 model's output noise is 643, 652 and 671 uV rms at ss_cold, tt and ff_hot, and between 645 and 743
 uV rms over every load and corner (run R).
+
+The model also shows the divider's ratio at 1 MHz: 0.395 at tt rather than one half (the bench
+prints divider_ratio; design notes, section Open points). The divider alone gives 0.486, but the amplifier's input (0.28 pF) loads FB
+beyond what the smaller lower plate makes up for, so the main loop loses about 2 dB above 35 kHz.
+The phase margins above include it.
 
 Below about 30 kHz the model, like the schematic, reads a better rejection than the extracted
 transistors: at 1 kHz and 60 uA, 70.8 dB against 48.9 dB at tt, and at 30 kHz, 28.2 dB against
