@@ -51,7 +51,7 @@ def main():
 
         # blocks at that operating point
         print(f"load {load}: block benches", flush=True)
-        model, frequency, densities, noise = build.fit(work, parts, op, include_lines)
+        model, frequency, sources = build.fit(work, parts, op, include_lines)
 
         # supply rejection against the transistors
         psrr_model = float(model.supply_rejection_db(REFERENCE_HZ)[0])
@@ -62,11 +62,12 @@ def main():
         margin, crossing = regulator.phase_margin(hz, gain)
 
         # output noise from the blocks' densities
-        density = regulator.output_noise(model, frequency, densities)
+        contributions = regulator.noise_contributions(model, frequency, sources)
+        density = np.sqrt(sum(part ** 2 for part in contributions.values()))
         rms = regulator.integrated_noise(frequency, density, *NOISE_BAND)
         divider_expected = regulator.resistor_noise(1 / (model.divider.g_upper + model.divider.g_lower), kelvin)
         at_1k = int(np.argmin(abs(frequency - 1e3)))
-        divider_ratio = float(densities["fb"][at_1k] / divider_expected)
+        divider_ratio = float(sources["ldo_divider"][1][at_1k] / divider_expected)
 
         if number == 0:
             report("psrr_db", psrr_model)
@@ -101,12 +102,9 @@ def main():
         report(f"divider_noise_ratio{suffix}", divider_ratio)
 
         # each block's share of the output noise
-        for part in parts:
-            if part.name in noise:
-                node = characterise.NOISE_NETS[part.model]
-                alone = regulator.output_noise(model, frequency, {node: noise[part.name]})
-                share = regulator.integrated_noise(frequency, alone, *NOISE_BAND)
-                print(f"  noise from {part.model} into {node}: {share * 1e6:.3g} uV rms")
+        for block, part in contributions.items():
+            share = regulator.integrated_noise(frequency, part, *NOISE_BAND)
+            print(f"  noise from {block} into {sources[block][0]}: {share * 1e6:.3g} uV rms")
         print(f"load {load}: output noise {rms * 1e6:.3g} uV rms from {NOISE_BAND[0]:g} Hz to "
               f"{NOISE_BAND[1] / 1e3:g} kHz is an estimate from .noise of each block, taken as uncorrelated")
         if not 0.5 < divider_ratio < 2:

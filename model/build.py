@@ -43,13 +43,10 @@ def fit(folder, parts, op, include_lines):
     regulator = Regulator(**figures, bias=blocks.BiasLines.fit(list(benches.values())))
     regulator.residuals = residual_paths(regulator, benches, names)
 
-    # noise currents by the model's node
-    densities = {}
-    for part in parts:
-        if part.name in noise:
-            node = characterise.NOISE_NETS[part.model]
-            densities[node] = densities.get(node, 0) + noise[part.name]
-    return regulator, frequency, densities, noise
+    # noise currents by block, with the node where each enters
+    sources = {part.model: (characterise.NOISE_NETS[part.model], noise[part.name]) for part in parts
+               if part.name in noise}
+    return regulator, frequency, sources
 
 
 def residual_paths(regulator, benches, names):

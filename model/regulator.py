@@ -203,14 +203,27 @@ def phase_margin(hz, gain):
     return margins[worst], crossings[worst]
 
 
+def noise_contributions(regulator, hz, sources):
+    """Each source's output noise density, V/sqrt(Hz): sources maps a name to (node, A^2/Hz over hz).
+
+    The transfer to VOUT is taken once for each node, however many sources share it."""
+    transfers = {}
+    contributions = {}
+    for name, (node, density) in sources.items():
+        if node not in transfers:
+            transfers[node] = np.array([abs(regulator.transimpedance_to_vout(node, f)) for f in hz])
+        contributions[name] = transfers[node] * np.sqrt(np.asarray(density))
+    return contributions
+
+
 def output_noise(regulator, hz, densities):
     """Output noise density, V/sqrt(Hz), from each block's noise current into its node.
 
     densities maps a node to A^2/Hz over hz; the blocks' noise is taken as uncorrelated."""
+    contributions = noise_contributions(regulator, hz, {node: (node, density) for node, density in densities.items()})
     total = np.zeros(len(hz))
-    for node, density in densities.items():
-        transfer = np.array([abs(regulator.transimpedance_to_vout(node, f)) for f in hz])
-        total += transfer ** 2 * np.asarray(density)
+    for part in contributions.values():
+        total += part ** 2
     return np.sqrt(total)
 
 
