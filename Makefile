@@ -34,11 +34,11 @@ layout:
 	$(KLAYOUT) -zz -r layout/ldo_core.py
 
 # signoff's extraction less its shorted dummies and with its parallel fingers merged, without which
-# ngspice's operating point failed (layout/sim_netlist.py)
+# ngspice's operating point failed, and with the blocks' nets named as on the schematic (layout/sim_netlist.py)
 # (core_netlist empty: signoff's own extraction, not the netlist that this writes)
 extract: layout
 	$(SIGNOFF) extract signoff/ldo_core.toml ldo_core -D core_netlist= --to build/magic
-	$(PYTHON) layout/sim_netlist.py build/magic/ldo_core.spice build/sim/ldo_core.spice
+	$(PYTHON) layout/sim_netlist.py build/magic/ldo_core.spice build/sim/ldo_core.spice circuits/ldo_core.spice
 
 picture: layout
 	$(KLAYOUT) -zz -r layout/plot.py

@@ -10,12 +10,12 @@ ILOAD vout 0 dc 60u
 
 XDUT vin vout vref 0 skoldo
 
-* The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
-* inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
+* The core's inner nets are named as on its schematic in both views (make extract writes the
+* extracted core's block nets so).
 * the output regulating and the start-up latches in their running state: the operating point has a
 * second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
 * start-up leaves behind
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.xcb_sense)={vdd} v(xdut.xcore.xcb_startup)=0 v(xdut.xcore.xcb_run)={vdd}
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.xcb.sense)={vdd} v(xdut.xcore.xcb.startup)=0 v(xdut.xcore.xcb.run)={vdd}
 
 * A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
 * 10 Mohm, gmin stepping failed at some corner and load (loop bench). Its 10 nS is a 150,000th of

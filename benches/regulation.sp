@@ -40,16 +40,16 @@ end
 let reg_mv = (vmax - vmin)*1000
 print vmax vmin reg_mv
 
-* The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
-* inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
+* The core's inner nets are named as on its schematic in both views (make extract writes the
+* extracted core's block nets so).
 * headroom chain at 1.5 V and 60 uA, where V2 is lowest: the amplifier's output floor (its tail
 * plus 4 Ut), the common-gate device above x, and the follower's drain-source voltage
 meas tran v1_v find v(xdut.xcore.v1) at=2550u
 meas tran v2_v find v(xdut.v2) at=2550u
-meas tran tail_v find v(xdut.xcore.xea_tail) at=2550u
+meas tran tail_v find v(xdut.xcore.xea.tail) at=2550u
 meas tran ut4_v find v(ut4) at=2550u
-meas tran x_v find v(xdut.xcore.xcb_x) at=2550u
-meas tran follower_drain_v find v(xdut.xcore.xbuf_drain) at=2550u
+meas tran x_v find v(xdut.xcore.xcb.x) at=2550u
+meas tran follower_drain_v find v(xdut.xcore.xbuf.drain) at=2550u
 let floor_v = tail_v + ut4_v
 let v2_margin_v = v2_v - floor_v
 let cg_vds_v = v2_v - x_v

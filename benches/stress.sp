@@ -34,22 +34,22 @@ foreach case 1 2 3
   end
   reset
   tran 0.1u 200u
-  * The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
-  * inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
+  * The core's inner nets are named as on its schematic in both views (make extract writes the
+  * extracted core's block nets so).
   * worst = max(worst, pair), written as (a + b + |a - b|)/2
   * buffer follower, body on source
-  let pair = vecmax(abs(v(xdut.xcore.xbuf_drain) - v(xdut.v2)))
+  let pair = vecmax(abs(v(xdut.xcore.xbuf.drain) - v(xdut.v2)))
   let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xbuf_drain) - v(xdut.xcore.v1)))
+  let pair = vecmax(abs(v(xdut.xcore.xbuf.drain) - v(xdut.xcore.v1)))
   let worst = (worst + pair + abs(worst - pair))/2
   let pair = vecmax(abs(v(xdut.v2) - v(xdut.xcore.v1)))
   let worst = (worst + pair + abs(worst - pair))/2
   * feed-forward pseudo-resistor and its bias, bodies on local
-  let pair = vecmax(abs(v(xdut.xcore.xff_gate) - v(xdut.xcore.xff_pg)))
+  let pair = vecmax(abs(v(xdut.xcore.xff.gate) - v(xdut.xcore.xff.pg)))
   let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xff_gate) - v(xdut.xcore.xff_local)))
+  let pair = vecmax(abs(v(xdut.xcore.xff.gate) - v(xdut.xcore.xff.local)))
   let worst = (worst + pair + abs(worst - pair))/2
-  let pair = vecmax(abs(v(xdut.xcore.xff_pg) - v(xdut.xcore.xff_local)))
+  let pair = vecmax(abs(v(xdut.xcore.xff.pg) - v(xdut.xcore.xff.local)))
   let worst = (worst + pair + abs(worst - pair))/2
   echo "case $case run"
 end

@@ -66,3 +66,32 @@ def test_a_netlist_without_a_subcircuit_fails(tmp_path):
     result = run(source, tmp_path / "core.spice")
     assert result.returncode == 1
     assert "no .subckt" in result.stderr
+
+
+def test_block_nets_take_the_schematic_names(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt core VIN GND OUT G\nXCB VIN GND OUT G cbuf\nXEA VIN OUT ea\n.ends core\n"
+                         ".subckt other A\nXZZ A b\n.ends other\n")
+    out = tmp_path / "core.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "sim_netlist_blocks.spice"), str(out),
+                             str(schematic)], capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    text = out.read_text()
+    # nets of the blocks XCB and XEA become BLOCK.NET; a net of another cell's instance, a port
+    # and a parameter stay as they are
+    assert "X0 xcb.sense G VIN VIN sg13_hv_pmos" in text
+    assert "Cw0 xea.tail GND 1e-15" in text
+    assert "X1 xzz_b xcb.x_1 GND GND sg13_hv_nmos" in text
+    assert ".subckt core VIN GND OUT G" in text
+    assert "with block nets named BLOCK.NET" in text
+
+
+def test_a_schematic_without_the_cell_fails(tmp_path):
+    schematic = tmp_path / "schematic.spice"
+    schematic.write_text(".subckt other A\nXZZ A b\n.ends other\n")
+    out = tmp_path / "core.spice"
+    result = subprocess.run([sys.executable, str(SCRIPT), str(CASES / "sim_netlist_blocks.spice"), str(out),
+                             str(schematic)], capture_output=True, text=True)
+    assert result.returncode == 1
+    assert "no block instance" in result.stderr
+    assert not out.exists()
