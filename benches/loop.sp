@@ -13,10 +13,10 @@ ILOAD vout 0 dc 1u
 * the output regulating and the start-up latches in their running state: the operating point has a
 * second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
 * start-up leaves behind
-.nodeset v(vout)=1.2 v(fb)=0.6 v(xcore.xcb.sense)={vdd} v(xcore.xcb.startup)=0 v(xcore.xcb.run)={vdd}
+.nodeset v(vout)=1.2 v(fb)=0.6 v(xcore.xcb.sense)={vdd} v(xcore.open)=0 v(xcore.xcb.run)={vdd}
 
-XCORE vin vout vref fb 0 nbias pbias v2 v2buf ldo_core
-XBIAS vin 0 nbias pbias ldo_bias
+XCORE vin vout vref fb 0 nbias pbias v2 v2buf rearm ldo_core
+XBIAS vin 0 nbias pbias rearm ldo_bias
 XDIV vout fb 0 ldo_divider
 XCOUT vout 0 ldo_cout
 VZ v2buf v2 dc 0 ac 1

@@ -15,7 +15,7 @@ XDUT vin vout vref 0 skoldo
 * the output regulating and the start-up latches in their running state: the operating point has a
 * second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
 * start-up leaves behind
-.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.xcb.sense)={vdd} v(xdut.xcore.xcb.startup)=0 v(xdut.xcore.xcb.run)={vdd}
+.nodeset v(vout)=1.2 v(xdut.fb)=0.6 v(xdut.xcore.xcb.sense)={vdd} v(xdut.xcore.open)=0 v(xdut.xcore.xcb.run)={vdd}
 
 * A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
 * 10 Mohm, gmin stepping failed at some corner and load (loop bench). Its 10 nS is a 150,000th of

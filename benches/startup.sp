@@ -16,7 +16,7 @@ XDUT vin vout vref 0 skoldo
 * so a start-up device that never conducts can't hide behind the ramp's capacitive kick.
 .param held=0
 .ic v(xdut.nbias)=0 v(xdut.pbias)={held*vdd} v(xdut.xbias.cascode)={held*vdd} v(xdut.xbias.mirror)={held*vdd}
-+ v(xdut.xbias.degen)=0 v(xdut.xbias.startup)=0
++ v(xdut.xbias.degen)=0 v(xdut.rearm)=0
 
 * replica of the core resistor, to read the reference current from the voltage across it
 IREP 0 rep 25n
@@ -31,13 +31,13 @@ meas tran peak_v max v(vout)
 let error_pct = abs(vat - vfinal)/vfinal*100
 print error_pct
 
-* The core runs extracted and flat, where the branch's net x is xcore.xcb_x; signoff renames
-* inner nets only of a cell that the deck itself instantiates, so the core's are named so here.
+* The core's inner nets are named as on its schematic in both views (make extract writes the
+* extracted core's block nets so).
 * time at which each large branch gate last enters 10 mV of its final value
-meas tran ngate_end find v(xdut.xcore.xcb_ngate) at=300u
-meas tran pgate_end find v(xdut.xcore.xcb_pgate) at=300u
-let ngate_dev = abs(v(xdut.xcore.xcb_ngate) - ngate_end)
-let pgate_dev = abs(v(xdut.xcore.xcb_pgate) - pgate_end)
+meas tran ngate_end find v(xdut.xcore.xcb.ngate) at=300u
+meas tran pgate_end find v(xdut.xcore.xcb.pgate) at=300u
+let ngate_dev = abs(v(xdut.xcore.xcb.ngate) - ngate_end)
+let pgate_dev = abs(v(xdut.xcore.xcb.pgate) - pgate_end)
 meas tran ngate_in when ngate_dev=0.01 cross=last
 meas tran pgate_in when pgate_dev=0.01 cross=last
 let ngate_arrival_us = ngate_in*1e6
@@ -50,12 +50,18 @@ print bias_na
 
 * ramp waveform for the datasheet's curves, in the run folder
 set wr_singlescale wr_vecnames
-wrdata startup_ramp.txt v(vin) v(vout)
+wrdata startup_ramp.txt v(vin) v(vout) v(xdut.xcore.v1) v(xdut.v2) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.ngate) v(xdut.xcore.xcb.sgate) v(xdut.xcore.xcb.pgate) v(xdut.xcore.xcb.sense) v(xdut.xcore.xcb.stop) v(xdut.rearm) v(xdut.fb)
 
 * supply already up, bias core held at zero
 alterparam held=1
 reset
-tran 0.1u 100u
+tran 0.1u 300u
+meas tran vfinal_held find v(vout) at=300u
+meas tran vat_held find v(vout) at=60u
+meas tran held_peak_v max v(vout)
+let held_error_pct = abs(vat_held - vfinal_held)/vfinal_held*100
+print held_error_pct
+wrdata startup_held.txt v(vin) v(vout) v(xdut.rearm) v(xdut.xcore.xea.trip) v(xdut.xcore.v1) v(xdut.v2) v(xdut.nbias) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.x) v(xdut.xcore.xcb.pgate) v(xdut.xcore.xcb.sgate) v(xdut.xcore.xcb.ngate) v(xdut.fb) v(xdut.pbias)
 meas tran vdegen_held find v(xdut.xbias.degen) at=60u
 meas tran vrep_held find v(rep) at=60u
 let bias_na = vdegen_held/vrep_held*25

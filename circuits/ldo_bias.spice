@@ -2,7 +2,7 @@
 * carry 25 nA at tt, and NBIAS and PBIAS are their gate voltages.
 * Junction areas and perimeters: the kit's defaults from w and ng.
 
-.subckt ldo_bias VIN GND NBIAS PBIAS
+.subckt ldo_bias VIN GND NBIAS PBIAS REARM
 
 * Set the current with the degenerated N pair
 XNDIODE NBIAS NBIAS GND GND sg13_hv_nmos w=2u l=4u ng=1          $ exactly one N unit, so NBIAS is unit referred
@@ -16,9 +16,9 @@ XPDIODE_CAS cascode cascode PBIAS PBIAS sg13_hv_pmos w=20u l=1u ng=1   $ wide, s
 XPMIRROR_CAS NBIAS cascode mirror mirror sg13_hv_pmos w=20u l=1u ng=1  $ same as XPDIODE_CAS, so mirror sits at PBIAS
 
 * Pull the cascode node low while the core is off
-XNSTART cascode startup GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
-XNSENSE startup NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
-XCST VIN startup cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp
+XNSTART cascode REARM GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
+XNSENSE REARM NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
+XCST VIN REARM cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp
 
 * Stop the pull once the P diode runs
 * NBIAS carries about 2 pF and lags the P side by microseconds, so a stop taken from NBIAS alone
@@ -26,7 +26,7 @@ XCST VIN startup cap_cmim w=5.75u l=5.75u                          $ 0.05 pF cou
 * start-up device as soon as the P side carries about the leak.
 XPSENSE sensed PBIAS VIN VIN sg13_hv_pmos w=4u l=4u               $ one P unit
 XNSD sensed sensed GND GND sg13_hv_nmos w=2u l=4u                 $ one N unit as a diode, a few tens of fF
-XNFAST startup sensed GND GND sg13_hv_nmos w=2u l=4u              $ one N unit, mirrors the P copy onto the start-up gate
+XNFAST REARM sensed GND GND sg13_hv_nmos w=2u l=4u              $ one N unit, mirrors the P copy onto the start-up gate
 
 * Charge NBIAS while it lags
 * lag stays high while the P side leads NBIAS by more than four to one. XNBOOST then adds sixteen
@@ -77,6 +77,6 @@ XPLEAK36 leak36 GND leak35 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 36 of 40
 XPLEAK37 leak37 GND leak36 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 37 of 40
 XPLEAK38 leak38 GND leak37 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 38 of 40
 XPLEAK39 leak39 GND leak38 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 39 of 40
-XPLEAK40 startup GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 40 of 40
+XPLEAK40 REARM GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 40 of 40
 
 .ends ldo_bias

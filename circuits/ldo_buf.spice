@@ -1,6 +1,6 @@
 * ldo_buf: pass gate follower with drain clamp and hold-off
 
-.subckt ldo_buf VIN GND IN OUT PBIAS
+.subckt ldo_buf VIN GND IN OUT PBIAS REARM OPEN
 
 * bias the follower
 XSRC OUT PBIAS VIN VIN sg13_hv_pmos w=124u l=4u ng=31 $ 31 P units: 0.75 uA for the follower, 25 nA for the stack
@@ -28,8 +28,12 @@ XND sinkgate sinkgate GND GND sg13_hv_nmos w=2u l=4u $ one N unit
 * alive starts at ground on XCA and is lifted by two P units once PBIAS arrives. Until then XPU holds
 * V1 and XPV holds V2, so the follower stays off while the input ramps.
 XAP alive PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=2 $ two P units, 50 nA
-XCA alive GND cap_cmim w=11.5u l=11.5u $ 0.2 pF: release 4 to 8 us after PBIAS
+XCA alive VIN cap_cmim w=11.5u l=11.5u $ 0.2 pF: release 4 to 8 us after PBIAS
 XPU OUT alive VIN VIN sg13_hv_pmos w=6u l=0.5u $ holds V1 within 10 mV of VIN once VIN passes 0.8 V
-XPV IN alive VIN VIN sg13_hv_pmos w=1u l=0.5u $ holds V2 against the buffer branch
+XPV held alive VIN VIN sg13_hv_pmos w=4u l=1u
+XDH IN IN held VIN sg13_hv_pmos w=20u l=1u $ holds V2 against the buffer branch
 
+XHD drain alive VIN VIN sg13_hv_pmos w=1u l=0.5u
+XRALIVE alive REARM GND GND sg13_hv_nmos w=0.5u l=2u
+XOALIVE alive OPEN GND GND sg13_hv_nmos w=0.5u l=2u
 .ends ldo_buf

@@ -1,6 +1,6 @@
 * ldo_cbuf: common-gate current buffer with the Miller capacitor
 
-.subckt ldo_cbuf VIN GND VOUT OUT NBIAS PBIAS KICK
+.subckt ldo_cbuf VIN GND VOUT OUT NBIAS PBIAS KICK REARM OPEN
 
 * Pass the Miller current
 XCC x VOUT cap_cmim w=41.65u l=41.65u                      $ 2.6 pF
@@ -92,24 +92,35 @@ XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink ga
 * carries more than the N unit, sense rises, the first inverter cuts the N unit off and sense
 * latches at VIN, so nothing flows here in regulation. The copy is a single short device, because
 * a stack of long ones took 2 us to pass its current and pgate overshot meanwhile.
-XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.8u l=10u         $ half the diode's W/L
+XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.4u l=10u
 XSN sense NBIAS refsw GND sg13_hv_nmos w=2u l=4u           $ one N unit
-XSW refsw startup GND GND sg13_hv_nmos w=1u l=1u           $ switch
+XSW refsw OPEN GND GND sg13_hv_nmos w=1u l=1u           $ switch
 XSCC sense GND cap_cmim w=4.5u l=4.5u                      $ 30 fF, so sense starts low
-XIP startup sense VIN VIN sg13_hv_pmos w=1u l=4u           $ inverter, long: at 1u/1u the latch flipped too fast for the simulator at ff_cold
-XIN startup sense GND GND sg13_hv_nmos w=1u l=4u           $ inverter
-XIP2 run startup VIN VIN sg13_hv_pmos w=1u l=4u            $ inverter, drives the switches once the latch has flipped
-XIN2 run startup GND GND sg13_hv_nmos w=1u l=4u            $ inverter
+XIP OPEN sense VIN VIN sg13_hv_pmos w=1u l=4u           $ inverter, long: at 1u/1u the latch flipped too fast for the simulator at ff_cold
+XIN OPEN sense GND GND sg13_hv_nmos w=1u l=4u           $ inverter
+XIP2 run OPEN VIN VIN sg13_hv_pmos w=1u l=4u            $ inverter, drives the switches once the latch has flipped
+XIN2 run OPEN GND GND sg13_hv_nmos w=1u l=4u            $ inverter
 
 * Charge the large gates from the bias, so that nothing flows before the bias core runs
-XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=28u l=0.5u         $ about 4 uA into ngate
-XSSN ngate run feedn VIN sg13_hv_pmos w=4u l=0.5u          $ switch
+XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=14u l=0.5u         $ about 4 uA into ngate
+XSSN fed run feedn VIN sg13_hv_pmos w=4u l=0.5u          $ switch
 XSPS pdown run pgate pgate sg13_hv_pmos w=4u l=0.5u        $ switch, own well so that it still conducts with pgate near its level
-XSPL pdown NBIAS GND GND sg13_hv_nmos w=20u l=1u           $ about 0.3 uA out of pgate, so the diode's copy can stop it near its level
+XSPL pdown NBIAS GND GND sg13_hv_nmos w=30u l=1u           $ about 0.3 uA out of pgate, so the diode's copy can stop it near its level
 
 * Hold V2 at VIN until the source's gate has arrived
 XHV OUT run VIN VIN sg13_hv_pmos w=1u l=0.5u               $ same as the buffer's hold on V2
 
 * Pull x down while FB is low
-XKT x KICK GND GND sg13_hv_nmos w=9u l=1u ng=18            $ 18 times the detector's diode, 0.15 to 0.4 uA over the corners
+XKT x KICK GND GND sg13_hv_nmos w=9u l=0.5u ng=9            $ 18 times the detector's diode, 0.15 to 0.4 uA over the corners
+XFLOOR VIN cggate OUT GND sg13_hv_nmos w=8u l=2u
+XRSENSE sense REARM GND GND sg13_hv_nmos w=0.5u l=2u
+XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=0.5u
+XCPU copyp PBIAS VIN VIN sg13_hv_pmos w=4u l=4u
+XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=0.5u
+XNC1 ncopy ngate nc1 GND sg13_hv_nmos w=0.8u l=10u
+XNC2 nc1 ngate nc2 GND sg13_hv_nmos w=0.8u l=10u
+XNC3 nc2 ngate nc3 GND sg13_hv_nmos w=0.8u l=10u
+XNC4 nc3 ngate GND GND sg13_hv_nmos w=0.8u l=10u
+XCIP stop ncopy VIN VIN sg13_hv_pmos w=1u l=4u
+XCIN stop ncopy GND GND sg13_hv_nmos w=1u l=4u
 .ends ldo_cbuf

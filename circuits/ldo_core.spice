@@ -9,13 +9,14 @@
 .include ldo_ff.spice
 .include ldo_pass.spice
 
-.subckt ldo_core VIN VOUT VREF FB GND NBIAS PBIAS V2 V2BUF
+.subckt ldo_core VIN VOUT VREF FB GND NBIAS PBIAS V2 V2BUF REARM
 XEA VIN GND FB VREF V2 NBIAS kick ldo_ea
-XCB VIN GND VOUT V2 NBIAS PBIAS kick ldo_cbuf
-XBUF VIN GND V2BUF v1 PBIAS ldo_buf
+XCB VIN GND VOUT V2 NBIAS PBIAS kick REARM open ldo_cbuf
+XBUF VIN GND V2BUF v1 PBIAS REARM open ldo_buf
 XFF VOUT GND v1 NBIAS ldo_ff
 XPASS VIN v1 VOUT ldo_pass
 
 XCPB PBIAS VIN cap_cmim w=36.5u l=36.5u   $ 2 pF bypass, so every supply-side source rides on VIN at 1 MHz
 
+XAW V2 v1 VOUT VIN sg13_hv_pmos w=10u l=1u
 .ends ldo_core

@@ -44,10 +44,23 @@ XC2 OUT VIN cap_cmim w=36.5u l=36.5u  $ 2 pF; the bottom plate is on VIN, so its
 Xkick_n kick_p tail_gate GND GND sg13_hv_nmos w=1u l=4u    $ half an N unit from the filtered bias, so the bias core's start-up overshoot stays out of the kick
 Xkick_pd kick_p kick_p VIN VIN sg13_hv_pmos w=4u l=4u      $ local P diode, so no PBIAS port is needed
 Xkick_src KICK kick_p VIN VIN sg13_hv_pmos w=4u l=4u       $ half a unit into KICK's node
-Xkick_tail ktail tail_gate GND GND sg13_hv_nmos w=3u l=4u  $ 1.5 N units, three times the kick source
+Xkick_tail ktail tail_gate GND GND sg13_hv_nmos w=2u l=4u  $ one N unit, twice the kick source
 Xkick_det KICK INP ktail GND sg13_hv_nmos w=32u l=0.5u ng=8  $ W/L 64, wide for the pair's tail headroom at ss_cold
-Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=0.5u l=0.5u  $ W/L ratio to the FB device sets where the kick ends
+Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=1u l=0.5u  $ W/L ratio to the FB device sets where the kick ends
 Xkick_cas VIN kick_p kdrain GND sg13_hv_nmos w=2u l=1u     $ keeps the VREF device's drain a volt under VIN, which cuts its drain-induced threshold shift
-Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=1u       $ diode at the N unit's W/L on a small area, so KICK's node charges fast
+Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=0.5u       $ diode at the N unit's W/L on a small area, so KICK's node charges fast
+
+
+* Limit the output
+* A pair of its own on half an N unit taken from the kick's tail: the FB device has half the VREF
+* device's W/L, so it takes half its tail, more than the quarter unit into trip, once FB is about
+* 25 mV above VREF. trip then switches 32 half units into OUT, which turns the pass device down
+* whatever else pulls on OUT. In regulation trip rests at VIN and nothing flows there.
+Xtrip_tail ttail tail_gate GND GND sg13_hv_nmos w=1u l=4u   $ half an N unit
+Xtrip_det trip INP ttail GND sg13_hv_nmos w=1u l=2u        $ half the VREF device's W/L: offset n Ut ln 2
+Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=2u l=2u
+Xtrip_src trip kick_p VIN VIN sg13_hv_pmos w=2u l=4u       $ a quarter P unit, half the tail
+Xlim_src limit kick_p VIN VIN sg13_hv_pmos w=32u l=1u      $ 32 half units, 0.4 uA, over any source-sink difference of the branch
+Xlim_sw OUT trip limit VIN sg13_hv_pmos w=1u l=0.5u        $ small gate, so trip moves fast
 
 .ends ldo_ea

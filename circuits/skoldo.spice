@@ -5,8 +5,8 @@
 .include ldo_cout.spice
 
 .subckt skoldo VIN VOUT VREF GND
-XCORE VIN VOUT VREF fb GND nbias pbias v2 v2 ldo_core
-XBIAS VIN GND nbias pbias ldo_bias
+XCORE VIN VOUT VREF fb GND nbias pbias v2 v2 rearm ldo_core
+XBIAS VIN GND nbias pbias rearm ldo_bias
 XDIV VOUT fb GND ldo_divider
 XCOUT VOUT GND ldo_cout
 .ends
