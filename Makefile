@@ -1,6 +1,6 @@
 # skoldo: nanopower 1.2 V LDO hard macro for IHP SG13G2
 #
-#   make sim    the function bench at tt, with its figures (about 10 s)
+#   make sim    the function bench at tt with its 30 mismatch samples (about a minute on 8 cores)
 #   make test   the project's tests, the whole sign-off of every configuration in signoff/,
 #               and the list of what is not met yet (signoff/pending)
 #   make bench BENCH=psrr CORNER=ss_cold   one bench at one corner, while designing
@@ -10,6 +10,7 @@
 #   make records  the model at 1 to 60 uA and every corner: PSRR, loop gain and noise (build/records, 10 minutes)
 #   make curves   load step and start-up waveforms of the extracted core, tt, 1.8 V (build/curves, a minute)
 #   make plots    the datasheet's curves, doc/*.png, from build/curves and the model's records in build/records
+#   make sweep    the supply dips at every corner and input end, outside CI (build/sweep, about 15 minutes)
 
 SIGNOFF ?= signoff
 PYTHON ?= python3
@@ -21,7 +22,7 @@ KLAYOUT ?= klayout
 KLAYOUT_PATH := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-.PHONY: sim bench layout extract picture records curves plots test pytest signoff pending clean
+.PHONY: sim bench layout extract picture records curves plots sweep test pytest signoff pending clean
 
 sim: extract
 	$(SIGNOFF) sim signoff/skoldo.toml function --corner tt
@@ -56,6 +57,15 @@ curves: extract
 
 plots:
 	$(PYTHON) doc/plots.py
+
+# VIN from each corner's input end to every level for every hold, 5 us edges, 10 uA load; the table
+# marks each run that misses 1.32 V or 5 % (doc/design_notes.rst records it)
+SWEEP_LEVELS ?= 1.3,1.2,1.1,1.0,0.5,0
+SWEEP_HOLDS ?= 2u,5u,30u,100u
+sweep: extract
+	$(SIGNOFF) sim signoff/skoldo.toml event --corner tt,ss_cold,ff_hot --at vdd=1.5,2.2 --at case=0 \
+	  --at level=$(SWEEP_LEVELS) --at hold=$(SWEEP_HOLDS) --samples 0 --out build/sweep/events
+	$(PYTHON) benches/sweep_table.py build/sweep/events/spec/event
 
 test: extract pytest signoff pending
 

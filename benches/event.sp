@@ -5,8 +5,8 @@ skoldo supply event bench
 * case 1 is the dip to 1.0 V for 30 us, case 2 the cycle to 0 V for 5 us; case 0 takes level and
 * hold as given, for the recorded sweep
 .param case=1 level=1.0 hold=30u
-.param dip_level={case == 1 ? 1.0 : case == 2 ? 0 : level}
-.param dip_hold={case == 1 ? 30u : case == 2 ? 5u : hold}
+.param dip_level={level*(case == 0) + 1.0*(case == 1)}
+.param dip_hold={hold*(case == 0) + 30u*(case == 1) + 5u*(case == 2)}
 .param t_dip=200u
 .param t_back={t_dip + 10u + dip_hold}
 VSUP sup 0 pwl(0 0 10u {vdd} {t_dip} {vdd} {t_dip + 5u} {dip_level}

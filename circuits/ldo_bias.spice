@@ -16,6 +16,8 @@ XPDIODE_CAS cascode cascode PBIAS PBIAS sg13_hv_pmos w=20u l=1u ng=1   $ wide, s
 XPMIRROR_CAS NBIAS cascode mirror mirror sg13_hv_pmos w=20u l=1u ng=1  $ same as XPDIODE_CAS, so mirror sits at PBIAS
 
 * Pull the cascode node low while the core is off
+* The start-up gate leaves the block as REARM: it is high exactly while the core carries less than
+* its leak, which re-arms the core's start-up holds and latch.
 XNSTART cascode REARM GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
 XNSENSE REARM NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
 XCST VIN REARM cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp

@@ -24,16 +24,19 @@ XG GND IN OUT VIN sg13_hv_pmos w=1u l=0.5u $ off in regulation; pulls V1 after V
 XPN sinkgate PBIAS VIN VIN sg13_hv_pmos w=2u l=4u $ half a P unit, 12.5 nA, for the current budget
 XND sinkgate sinkgate GND GND sg13_hv_nmos w=2u l=4u $ one N unit
 
-* hold V1 and V2 at VIN until the bias core runs
-* alive starts at ground on XCA and is lifted by two P units once PBIAS arrives. Until then XPU holds
-* V1 and XPV holds V2, so the follower stays off while the input ramps.
+* hold V1, V2 and the follower's drain until the branch runs
+* alive sits on XCA to VIN, so a step of VIN carries it along and re-arms nothing. REARM (the bias
+* core starting) and OPEN (the branch's start-up latch open) pull it to ground, and two P units lift
+* it once both have let go. Until then XPU holds V1 at VIN, XPV and XDH hold V2 one P diode under
+* VIN, from where the kick brings it to the pass device's threshold in a few us, and XHD keeps the
+* follower's drain at VIN, so that the thin-oxide follower has no voltage across it.
 XAP alive PBIAS VIN VIN sg13_hv_pmos w=8u l=4u ng=2 $ two P units, 50 nA
-XCA alive VIN cap_cmim w=11.5u l=11.5u $ 0.2 pF: release 4 to 8 us after PBIAS
+XCA alive VIN cap_cmim w=8.165u l=8.165u $ 0.1 pF: release 3 to 6 us after the latch closes, while the branch's gates settle
 XPU OUT alive VIN VIN sg13_hv_pmos w=6u l=0.5u $ holds V1 within 10 mV of VIN once VIN passes 0.8 V
-XPV held alive VIN VIN sg13_hv_pmos w=4u l=1u
-XDH IN IN held VIN sg13_hv_pmos w=20u l=1u $ holds V2 against the buffer branch
+XPV held alive VIN VIN sg13_hv_pmos w=4u l=1u $ switch; its source on VIN, so it lets go with XPU
+XDH IN IN held VIN sg13_hv_pmos w=20u l=1u $ diode, wide: V2 about 0.5 V under VIN against the sink and the kick
+XHD drain alive VIN VIN sg13_hv_pmos w=1u l=0.5u $ holds the follower's drain at VIN
+XRALIVE alive REARM GND GND sg13_hv_nmos w=0.5u l=2u $ long, so that its turn-off stays slow enough for the simulator
+XOALIVE alive OPEN GND GND sg13_hv_nmos w=0.5u l=2u $ same as XRALIVE
 
-XHD drain alive VIN VIN sg13_hv_pmos w=1u l=0.5u
-XRALIVE alive REARM GND GND sg13_hv_nmos w=0.5u l=2u
-XOALIVE alive OPEN GND GND sg13_hv_nmos w=0.5u l=2u
 .ends ldo_buf

@@ -87,40 +87,55 @@ XKN8 knee7 sgate GND GND sg13_hv_nmos w=6u l=10u           $ 8 of 8
 XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink gate, quiet at 1 MHz, lifts XCG's gate at start-up
 
 * Detect start-up
-* sense starts low on its capacitor, and the N unit holds it there once the bias runs. While it is
-* low, run is low: the large gates take their charges and V2 is held at VIN. When the diode copy
-* carries more than the N unit, sense rises, the first inverter cuts the N unit off and sense
-* latches at VIN, so nothing flows here in regulation. The copy is a single short device, because
-* a stack of long ones took 2 us to pass its current and pgate overshot meanwhile.
-XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.4u l=10u
+* sense starts low on its capacitor, and REARM or the N unit holds it there. While it is low, OPEN is
+* high and run low: the large gates take their charges, V2 is held and the buffer's holds stay on.
+* When the diode copy carries more than the N unit, sense rises, the first inverter cuts the N unit
+* off and sense latches at VIN, so nothing flows here in regulation. The copy trips with the diode
+* at about half its final current, so that pgate has nearly arrived when its pull stops; at a
+* quarter, the source lagged the sink by up to 85 mV after a short cycle and VOUT overshot. It is a
+* single device, because a stack of long ones took 2 us to pass its current.
+XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.4u l=10u         $ a quarter of the diode's W/L
 XSN sense NBIAS refsw GND sg13_hv_nmos w=2u l=4u           $ one N unit
-XSW refsw OPEN GND GND sg13_hv_nmos w=1u l=1u           $ switch
+XSW refsw OPEN GND GND sg13_hv_nmos w=1u l=1u             $ switch
 XSCC sense GND cap_cmim w=4.5u l=4.5u                      $ 30 fF, so sense starts low
-XIP OPEN sense VIN VIN sg13_hv_pmos w=1u l=4u           $ inverter, long: at 1u/1u the latch flipped too fast for the simulator at ff_cold
-XIN OPEN sense GND GND sg13_hv_nmos w=1u l=4u           $ inverter
-XIP2 run OPEN VIN VIN sg13_hv_pmos w=1u l=4u            $ inverter, drives the switches once the latch has flipped
-XIN2 run OPEN GND GND sg13_hv_nmos w=1u l=4u            $ inverter
+XIP OPEN sense VIN VIN sg13_hv_pmos w=1u l=4u             $ inverter, long: at 1u/1u the latch flipped too fast for the simulator at ff_cold
+XIN OPEN sense GND GND sg13_hv_nmos w=1u l=4u             $ inverter
+XIP2 run OPEN VIN VIN sg13_hv_pmos w=1u l=4u              $ inverter, drives the switches once the latch has flipped
+XIN2 run OPEN GND GND sg13_hv_nmos w=1u l=4u              $ inverter
 
 * Charge the large gates from the bias, so that nothing flows before the bias core runs
-XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=14u l=0.5u         $ about 4 uA into ngate
-XSSN fed run feedn VIN sg13_hv_pmos w=4u l=0.5u          $ switch
+XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=14u l=0.5u         $ about 2 uA into ngate
+XSSN fed run feedn VIN sg13_hv_pmos w=4u l=0.5u            $ switch
 XSPS pdown run pgate pgate sg13_hv_pmos w=4u l=0.5u        $ switch, own well so that it still conducts with pgate near its level
-XSPL pdown NBIAS GND GND sg13_hv_nmos w=30u l=1u           $ about 0.3 uA out of pgate, so the diode's copy can stop it near its level
+XSPL pdown NBIAS GND GND sg13_hv_nmos w=30u l=1u           $ about 0.45 uA out of pgate, which arrives about when ngate stops
 
 * Hold V2 at VIN until the source's gate has arrived
 XHV OUT run VIN VIN sg13_hv_pmos w=1u l=0.5u               $ same as the buffer's hold on V2
 
+* Stop ngate's charge below its level
+* A copy of a sink string at a fifth of its W/L, gated by ngate, takes one P unit from ncopy once
+* the sink carries about 85% of its final current, and the inverter then opens XSTOP. The sink's
+* gate so approaches its level from below, and the helper finishes the rest. Stopped by the latch
+* alone, the charge over-drove ngate by up to 0.3 V after a short cycle, the sink led the source by
+* 0.1 to 0.2 uA for 20 to 50 us, and VOUT rose to 1.42 to 1.62 V.
+XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=0.5u          $ switch in series with XSSN
+XCPU copyp PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ one P unit
+XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=0.5u          $ switch: nothing flows here once the latch closes
+XNC1 ncopy ngate nc1 GND sg13_hv_nmos w=0.8u l=10u         $ 1 of 4, a fifth of a sink string's W/L in all
+XNC2 nc1 ngate nc2 GND sg13_hv_nmos w=0.8u l=10u           $ 2 of 4
+XNC3 nc2 ngate nc3 GND sg13_hv_nmos w=0.8u l=10u           $ 3 of 4
+XNC4 nc3 ngate GND GND sg13_hv_nmos w=0.8u l=10u           $ 4 of 4
+XCIP stop ncopy VIN VIN sg13_hv_pmos w=1u l=4u             $ inverter, long for the simulator as the latch's
+XCIN stop ncopy GND GND sg13_hv_nmos w=1u l=4u             $ inverter
+
+* Re-arm the latch while the bias core starts
+XRSENSE sense REARM GND GND sg13_hv_nmos w=0.5u l=2u       $ long, so that its turn-off stays slow enough for the simulator
+
 * Pull x down while FB is low
-XKT x KICK GND GND sg13_hv_nmos w=9u l=0.5u ng=9            $ 18 times the detector's diode, 0.15 to 0.4 uA over the corners
-XFLOOR VIN cggate OUT GND sg13_hv_nmos w=8u l=2u
-XRSENSE sense REARM GND GND sg13_hv_nmos w=0.5u l=2u
-XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=0.5u
-XCPU copyp PBIAS VIN VIN sg13_hv_pmos w=4u l=4u
-XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=0.5u
-XNC1 ncopy ngate nc1 GND sg13_hv_nmos w=0.8u l=10u
-XNC2 nc1 ngate nc2 GND sg13_hv_nmos w=0.8u l=10u
-XNC3 nc2 ngate nc3 GND sg13_hv_nmos w=0.8u l=10u
-XNC4 nc3 ngate GND GND sg13_hv_nmos w=0.8u l=10u
-XCIP stop ncopy VIN VIN sg13_hv_pmos w=1u l=4u
-XCIN stop ncopy GND GND sg13_hv_nmos w=1u l=4u
+XKT x KICK GND GND sg13_hv_nmos w=9u l=0.5u ng=9           $ 18 times the detector's diode at its length, 0.15 to 0.4 uA over the corners
+
+* Keep V2 above x
+* In dropout the pair pulls V2 down to x, the common-gate device leaves saturation and the Miller
+* current no longer reaches V2, so VOUT followed VIN back up after the dip (1.94 V at ff_hot).
+XFLOOR VIN cggate OUT GND sg13_hv_nmos w=8u l=2u           $ off in regulation, where V2 sits at least 0.27 V above x; small for V2's junction
 .ends ldo_cbuf

@@ -3,6 +3,8 @@
 * V2 leaves the core as two pins, the amplifier side (V2) and the buffer's input (V2BUF), which the
 * level above joins; the loop bench breaks the loop between them, where all three loops pass.
 * kick is the amplifier's start-up detector output, which sets the buffer branch's pull-down.
+* REARM is high while the bias core starts; it and open (the branch's start-up latch open) re-arm
+* the buffer's holds.
 .include ldo_ea.spice
 .include ldo_cbuf.spice
 .include ldo_buf.spice
@@ -18,5 +20,9 @@ XPASS VIN v1 VOUT ldo_pass
 
 XCPB PBIAS VIN cap_cmim w=36.5u l=36.5u   $ 2 pF bypass, so every supply-side source rides on VIN at 1 MHz
 
-XAW V2 v1 VOUT VIN sg13_hv_pmos w=10u l=1u
+
+* Limit the pass device's drive in dropout
+* XAW lifts V2 once V1 is more than about one threshold under VOUT, so that the loop is not wound up
+* when VIN comes back after a dip.
+XAW V2 v1 VOUT VIN sg13_hv_pmos w=10u l=1u   $ off in regulation: VOUT minus V1 is at most 0.41 V, against 0.7 V at ss_cold
 .ends ldo_core

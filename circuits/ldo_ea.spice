@@ -36,31 +36,33 @@ XC2 OUT VIN cap_cmim w=36.5u l=36.5u  $ 2 pF; the bottom plate is on VIN, so its
 
 * Detect start-up on FB
 * KICK's node takes half a P unit less what the FB device of a small pair sinks, into the diode
-* that the buffer branch mirrors onto x. The FB device has 64 times the VREF device's W/L, so it
-* takes a third of the pair's 1.5 units, and the kick ends, with FB about 0.18 V under VREF at tt.
-* VOUT then coasts the rest of the way while the Miller current lifts V2. With 13 times, the kick
-* ended 0.1 V under VREF and held V2 down while VOUT rose, which overshot (design notes, failure
-* 42). In regulation the FB device takes nearly all of the tail and KICK rests at ground.
+* that the buffer branch mirrors onto x. The FB device has 32 times the VREF device's W/L and takes
+* half of the pair's one unit, so the kick ends with FB 0.07 to 0.1 V under VREF over the corners.
+* VOUT then coasts the rest of the way on the pair's tail, and the output limiter below bounds what
+* the kick's lag adds (design notes, failure 42 and the restarts). In regulation the FB device
+* takes nearly all of the tail and KICK rests at ground.
 Xkick_n kick_p tail_gate GND GND sg13_hv_nmos w=1u l=4u    $ half an N unit from the filtered bias, so the bias core's start-up overshoot stays out of the kick
 Xkick_pd kick_p kick_p VIN VIN sg13_hv_pmos w=4u l=4u      $ local P diode, so no PBIAS port is needed
 Xkick_src KICK kick_p VIN VIN sg13_hv_pmos w=4u l=4u       $ half a unit into KICK's node
 Xkick_tail ktail tail_gate GND GND sg13_hv_nmos w=2u l=4u  $ one N unit, twice the kick source
 Xkick_det KICK INP ktail GND sg13_hv_nmos w=32u l=0.5u ng=8  $ W/L 64, wide for the pair's tail headroom at ss_cold
-Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=1u l=0.5u  $ W/L ratio to the FB device sets where the kick ends
+Xkick_ref kdrain INN ktail GND sg13_hv_nmos w=1u l=0.5u   $ W/L ratio to the FB device sets where the kick ends
 Xkick_cas VIN kick_p kdrain GND sg13_hv_nmos w=2u l=1u     $ keeps the VREF device's drain a volt under VIN, which cuts its drain-induced threshold shift
-Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=0.5u       $ diode at the N unit's W/L on a small area, so KICK's node charges fast
+Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=0.5u   $ diode at XKT's length on a small area, so KICK's node moves fast
 
 
 * Limit the output
-* A pair of its own on half an N unit taken from the kick's tail: the FB device has half the VREF
-* device's W/L, so it takes half its tail, more than the quarter unit into trip, once FB is about
-* 25 mV above VREF. trip then switches 32 half units into OUT, which turns the pass device down
-* whatever else pulls on OUT. In regulation trip rests at VIN and nothing flows there.
+* A pair of its own on half an N unit: its FB device has four units against the VREF device's five,
+* and takes more than trip's quarter unit, half its tail, once FB is 17 to 22 mV above VREF (VOUT
+* 1.234 to 1.245 V over the corners). trip then switches 32 half units into OUT, which turns the
+* pass device down whatever else pulls on OUT; lifting V1 instead did not work, because the
+* follower holds V1. In regulation trip rests at VIN and nothing flows in limit. The kick's tail
+* gave up the half unit, so the two pairs draw what the kick alone drew.
 Xtrip_tail ttail tail_gate GND GND sg13_hv_nmos w=1u l=4u   $ half an N unit
-Xtrip_det trip INP ttail GND sg13_hv_nmos w=1u l=2u        $ half the VREF device's W/L: offset n Ut ln 2
-Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=2u l=2u
-Xtrip_src trip kick_p VIN VIN sg13_hv_pmos w=2u l=4u       $ a quarter P unit, half the tail
-Xlim_src limit kick_p VIN VIN sg13_hv_pmos w=32u l=1u      $ 32 half units, 0.4 uA, over any source-sink difference of the branch
-Xlim_sw OUT trip limit VIN sg13_hv_pmos w=1u l=0.5u        $ small gate, so trip moves fast
+Xtrip_det trip INP ttail GND sg13_hv_nmos w=4u l=2u ng=4    $ four units of 1u/2u: the offset is n Ut ln 1.25 and the rest systematic
+Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=5u l=2u ng=5     $ five units of the same
+Xtrip_src trip kick_p VIN VIN sg13_hv_pmos w=2u l=4u        $ a quarter P unit at the diode's length, half the tail
+Xlim_src limit kick_p VIN VIN sg13_hv_pmos w=32u l=1u       $ 32 half units, 0.4 uA, over any source-sink difference of the branch
+Xlim_sw OUT trip limit VIN sg13_hv_pmos w=1u l=1u           $ small gate, so trip moves fast; 1 um for the simulator
 
 .ends ldo_ea

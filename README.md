@@ -82,16 +82,23 @@ The whole `.ci/run` took 5 minutes. The floorplan and its matching are in `doc/c
 
 The project needs the machine's `signoff` command (the project's sign-off; read `signoff help`),
 ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and scipy runs
-the model, pytest runs the tests, and matplotlib draws the datasheet's curves.
+the model, pytest runs the tests, and matplotlib draws the datasheet's curves. On a fresh machine,
+install the Python packages first:
 
-    make sim     # the function bench at tt; prints VOUT at the end of each load segment
+    python3 -m pip install pytest numpy scipy matplotlib
+
+`.ci/run` is the test command: it installs what the project uses (matplotlib aside) and runs `make
+test`. The targets:
+
+    make sim     # the function bench at tt with its 30 mismatch samples (about a minute on 8 cores)
     make layout  # build/gds/ldo_core.gds from layout/ldo_core.py
     make extract # build/sim/ldo_core.spice, the extracted core as the benches simulate it
     make test    # the layout, the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
 
-`make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing. `make records`
-(about ten minutes), `make curves` and `make plots` redraw the datasheet's curves. `.ci/run` installs
-what the project uses and runs `make test`.
+`make bench BENCH=psrr CORNER=ss_cold` runs one bench at one corner while designing; add
+`--schematic` to a `signoff sim` command to run the same bench on the schematic core. `make records`
+(about ten minutes), `make curves` and `make plots` redraw the datasheet's curves, and `make sweep`
+(about 15 minutes) runs the supply dips outside CI and prints their table.
 
 ## Layout of the repository
 
