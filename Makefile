@@ -8,7 +8,7 @@
 #   make extract  the extracted core as the benches simulate it (build/sim/ldo_core.spice)
 #   make picture  doc/ldo_core_layout.png from that GDS
 #   make records  the model at 1 to 60 uA and every corner: PSRR, loop gain and noise (build/records, 10 minutes)
-#   make curves   load step and start-up waveforms of the extracted core, tt, 1.8 V (build/curves, a minute)
+#   make curves   load step, start-up and restart waveforms of the extracted core, tt, 1.8 V (build/curves, a minute)
 #   make plots    the datasheet's curves, doc/*.png, from build/curves and the model's records in build/records
 #   make sweep    the supply dips at every corner and input end, outside CI (build/sweep, about 15 minutes)
 
@@ -50,10 +50,11 @@ records: extract
 	@set -e; for c in $(RECORD_CORNERS); do \
 	  $(SIGNOFF) sim signoff/extra/records.toml model_records --corner $$c --out build/records/$$c; done
 
-# the droop and start-up benches write their waveforms into their run folders
+# the droop, start-up and supply-event benches write their waveforms into their run folders
 curves: extract
 	$(SIGNOFF) sim signoff/skoldo.toml droop --corner tt --at vdd=1.8 --out build/curves/droop
 	$(SIGNOFF) sim signoff/skoldo.toml startup --corner tt --at vdd=1.8 --out build/curves/startup
+	$(SIGNOFF) sim signoff/skoldo.toml event --corner tt --at vdd=1.8 --at case=2 --out build/curves/event
 
 plots:
 	$(PYTHON) doc/plots.py

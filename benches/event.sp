@@ -22,7 +22,7 @@ RLOAD vout 0 120k
 XDUT vin vout vref 0 skoldo
 
 .control
-save all
+save v(vin) v(vout) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.run) v(xdut.rearm)
 tran 0.1u 600u
 
 * VIN back at the end of its rising edge
@@ -48,7 +48,8 @@ let rearm_branch = branch_max gt 0.5
 let rearm_bias = bias_start_max gt 0.5
 print rearm_hold rearm_branch rearm_bias
 
+* restart waveform for the datasheet's curves, in the run folder
 set wr_singlescale wr_vecnames
-wrdata event.txt v(vin) v(vout) v(xdut.xcore.xbuf.held) v(xdut.v2) v(xdut.xcore.xea.trip) v(xdut.xcore.v1) v(xdut.v2) v(xdut.nbias) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.ngate) v(xdut.xcore.xcb.dref) v(xdut.xcore.xcb.sense) v(xdut.rearm) v(xdut.xcore.xcb.x) v(xdut.xcore.xcb.pgate) v(xdut.xcore.xcb.sgate) v(xdut.xcore.xcb.cggate) v(xdut.fb) v(xdut.pbias)
+wrdata event.txt v(vin) v(vout)
 .endc
 .end

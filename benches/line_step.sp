@@ -14,13 +14,14 @@ ILOAD vout 0 pwl(0 0 10u {load})
 XDUT vin vout vref 0 skoldo
 
 .control
-save v(vin) v(vout) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.rearm) v(xdut.nbias) v(xdut.xcore.v1) v(xdut.v2) v(xdut.xcore.kick)
+save v(vin) v(vout) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.rearm)
 tran 0.05u 400u
 meas tran vbefore find v(vout) at=199u
 meas tran vlow min v(vout) from=199u to=400u
 meas tran vhigh max v(vout) from=199u to=400u
 let line_step_mv = max((vhigh - vbefore), (vbefore - vlow))*1000
 print line_step_mv
+
 * nothing may re-arm: the V1 and V2 hold, the branch's start-up latch, the bias core's start-up
 let hold_low = v(vin) - v(xdut.xcore.xbuf.alive)
 let branch_low = v(vin) - v(xdut.xcore.xcb.run)
@@ -29,8 +30,5 @@ meas tran branch_max max branch_low from=199u to=400u
 meas tran bias_start_max max v(xdut.rearm) from=199u to=400u
 let rearmed = (hold_max gt 0.5) + (branch_max gt 0.5) + (bias_start_max gt 0.5)
 print rearmed
-
-set wr_singlescale wr_vecnames
-wrdata line_step.txt v(vin) v(vout) v(xdut.xcore.v1) v(xdut.v2) v(xdut.nbias) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive)
 .endc
 .end

@@ -18,6 +18,11 @@ XDUT vin vout vref 0 skoldo
 .ic v(xdut.nbias)=0 v(xdut.pbias)={held*vdd} v(xdut.xbias.cascode)={held*vdd} v(xdut.xbias.mirror)={held*vdd}
 + v(xdut.xbias.degen)=0 v(xdut.rearm)=0
 
+* the rest of the held case starts from the operating point with the bias core at zero; these node
+* sets guide it there (the output off and its gate drive at VIN), where gmin stepping alone failed
+* at tt and 2.2 V, and they are the ramp case's own operating point with VIN at zero
+.nodeset v(vout)=0 v(xdut.xcore.v1)={held*vdd} v(xdut.v2)={held*vdd} v(xdut.xcore.xbuf.alive)=0
+
 * replica of the core resistor, to read the reference current from the voltage across it
 IREP 0 rep 25n
 XREP rep 0 0 rhigh w=0.5u l=39.85u b=17
@@ -50,7 +55,7 @@ print bias_na
 
 * ramp waveform for the datasheet's curves, in the run folder
 set wr_singlescale wr_vecnames
-wrdata startup_ramp.txt v(vin) v(vout) v(xdut.xcore.v1) v(xdut.v2) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.ngate) v(xdut.xcore.xcb.sgate) v(xdut.xcore.xcb.pgate) v(xdut.xcore.xcb.sense) v(xdut.xcore.xcb.stop) v(xdut.rearm) v(xdut.fb)
+wrdata startup_ramp.txt v(vin) v(vout)
 
 * supply already up, bias core held at zero
 alterparam held=1
@@ -61,7 +66,6 @@ meas tran vat_held find v(vout) at=60u
 meas tran held_peak_v max v(vout)
 let held_error_pct = abs(vat_held - vfinal_held)/vfinal_held*100
 print held_error_pct
-wrdata startup_held.txt v(vin) v(vout) v(xdut.rearm) v(xdut.xcore.xea.trip) v(xdut.xcore.v1) v(xdut.v2) v(xdut.nbias) v(xdut.xcore.kick) v(xdut.xcore.xcb.run) v(xdut.xcore.xbuf.alive) v(xdut.xcore.xcb.x) v(xdut.xcore.xcb.pgate) v(xdut.xcore.xcb.sgate) v(xdut.xcore.xcb.ngate) v(xdut.fb) v(xdut.pbias)
 meas tran vdegen_held find v(xdut.xbias.degen) at=60u
 meas tran vrep_held find v(rep) at=60u
 let bias_na = vdegen_held/vrep_held*25

@@ -118,9 +118,9 @@ XHV OUT run VIN VIN sg13_hv_pmos w=1u l=0.5u               $ same as the buffer'
 * gate so approaches its level from below, and the helper finishes the rest. Stopped by the latch
 * alone, the charge over-drove ngate by up to 0.3 V after a short cycle, the sink led the source by
 * 0.1 to 0.2 uA for 20 to 50 us, and VOUT rose to 1.42 to 1.62 V.
-XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=0.5u          $ switch in series with XSSN
+XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=2u            $ switch in series with XSSN
 XCPU copyp PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ one P unit
-XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=0.5u          $ switch: nothing flows here once the latch closes
+XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=2u            $ switch: nothing flows here once the latch closes
 XNC1 ncopy ngate nc1 GND sg13_hv_nmos w=0.8u l=10u         $ 1 of 4, a fifth of a sink string's W/L in all
 XNC2 nc1 ngate nc2 GND sg13_hv_nmos w=0.8u l=10u           $ 2 of 4
 XNC3 nc2 ngate nc3 GND sg13_hv_nmos w=0.8u l=10u           $ 3 of 4

@@ -311,3 +311,172 @@ transconductances at ss_cold and ff_hot, the common-gate device's output conduct
 0.83 MHz), the gate swing (0.155 to 0.19 V) and droop at ff_hot (122 mV), the release (the Miller
 current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
 current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
+
+Review of the drawn core (D1 to D6)
+-----------------------------------
+
+The landed regulator was read cell by cell and run, on its extracted core, through cases that its
+own benches did not run. Its faults and how each is covered:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - D1
+     - A short supply interruption overshoots the rail: VIN to 1.0 V for 30 us, or to 0 V for 5 us,
+       10 uA load, peaks of 1.338 to 1.616 V and 6 to 25% high 50 us after VIN is back.
+     - risk to the load (1.32 V)
+     - re-arm from the bias core, bounded charge of the sink's gate, V2 floor, gate drive limit
+       and output limiter (``doc/modes_plan.rst``)
+     - own rows event_peak, event_error, startup_held, startup_held_peak; the recorded sweep
+     - RESULT_D1
+   * - D2
+     - The drawn core rejects 47 to 53 dB at 1 kHz against about 70 dB on the schematic, and 20.6 dB
+       at ff_hot, 1 uA, 31.6 kHz.
+     - rail noise; the model below 100 kHz
+     - net by net search and shielding with the whole macro's layout
+     - psrr bench's least rejection over the band (row psrr_band), with the macro's layout
+     - not built yet (pending)
+   * - D3
+     - The benches ran only on the extracted core: their node sets and probes named its flat nets,
+       so ``--schematic`` stopped with a .nodeset syntax error.
+     - slows every layout fix
+     - ``make extract`` names the extracted core's block nets as on the schematic
+       (``layout/sim_netlist.py``), and every bench uses those names
+     - every bench at tt with ``--schematic``
+     - RESULT_D3
+   * - D4
+     - Only the core is drawn, so there is no macro with outline, pins and abstract.
+     - no hard macro yet
+     - the bias core, divider and output capacitor drawn, and the macro assembled
+     - kind analog configurations for each drawn block and the macro
+     - not built yet (pending)
+   * - D5
+     - The quiescent current is 2.392 of 2.5 uA, so anything new in the run state must come out of
+       108 nA.
+     - blocks iq
+     - every new device is off in the run state; the limiter takes half the kick detector's tail
+     - iq row
+     - RESULT_D5
+   * - D6
+     - Under mismatch the AC benches reached no regulating point in 4 of 30 samples.
+     - hides the main figure under mismatch
+     - the AC benches take their operating point from a ramped transient of the same sample
+     - own rows psrr_mismatch and pm_mismatch, 30 samples at tt
+     - RESULT_D6
+
+Review of the modes work order (P1 to P5)
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - P1
+     - Every wake from power-down is a cold start of the bias core and the branch's gates, with no
+       ramp to help; judged 50 us after PD falls it would miss at ss_cold.
+     - blocks wake, risks startup
+     - the wake judged 60 us after PD falls; the held start-up has its own rows; the chain budgeted
+       at ss_cold
+     - startup_held, startup_held_peak; wake (power-down pin)
+     - RESULT_P1
+   * - P2
+     - At ff_hot a dip to 1.0 V does not stop the bias core, so nothing re-arms and the loop returns
+       wound up; a detector on the size of a drop cannot tell that dip from a legal step.
+     - blocks event_peak; risks the rail on a legal step
+     - every re-arm is tied to an absolute condition (the bias core starting, VOUT 0.2 V low, VOUT
+       above 1.24 V); dropout is kept from winding up by the V2 floor and the gate drive limit
+     - event_peak, line_step, line_step_rearm
+     - RESULT_P2
+   * - P3
+     - An open PD, or one between 0.3 and 0.9 V, is undefined, and PD sits above VIN during a dip.
+     - risk to the load
+     - power-down pin's receiver and rows (next mode)
+     - iq_pd_low, function_pd, pd_hold, pd_ramp, pd_input_current
+     - not built yet (pending)
+   * - P4
+     - Starting states defined by time leave VOUT anywhere; short PD pulses leave VOUT mid-range.
+     - risk to the load
+     - starting states defined by VOUT; power-down a committed event; the families swept
+     - wake, pd_pulse, the recorded sweeps
+     - the supply dips swept (RESULT_P4); power-down not built yet (pending)
+   * - P5
+     - PD high for 1 ms is no long power-down at ss_cold: nodes left to leakage stay charged.
+     - latent wake failure
+     - every node driven in power-down (``doc/modes_plan.rst``, table)
+     - wake from the operating point with PD high
+     - not built yet (pending)
+
+Review of the modes plan (M1 to M5)
+-----------------------------------
+
+The plan of the restarts and the power-down mode (``doc/modes_plan.rst``) was given with the
+specification, the core's plan and the rows to a reviewer who had no part in it, to break with
+concrete cases. The reviewer worked the cases by hand with single-device look-ups and transients
+in the kit; no whole circuit was simulated in this review.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 25 15 15
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - Result so far
+   * - M1
+     - PD pulses of 0.2 to 2 us, wired straight to the discharge switch, remove 66 to 180 mV from
+       the output and start a full held start-up from 1.0 to 1.13 V, where no kick fires.
+     - blocks pd_pulse
+     - the PD receiver filters pulses shorter than about 3 us, and a longer one commits a
+       power-down that lasts until VOUT is below 0.1 V
+     - pd_pulse (power-down pin)
+     - not built yet (pending)
+   * - M2
+     - With PD at 0.9 V the discharge switch carries 8 uA at ss, 0 C and takes 40 us to 0.1 V, and
+       an inverter on VIN with its input at 0.9 V draws 1.9 to 10.5 uA.
+     - blocks pd_discharge, pd_current
+     - a current-starved receiver with hysteresis, rail-to-rail outputs PDI and PDN driving the
+       switches, NMOS-only actions on PD's own level, the discharge switch widened
+     - pd_discharge, pd_current (power-down pin)
+     - not built yet (pending)
+   * - M3
+     - In power-down, and in every long hold, V1 and V2 sit at VIN with the thin-oxide follower's
+       drain at GND: 2.2 V across a device rated 1.6 V.
+     - blocks lv_stress in power-down
+     - a third hold, XHD, keeps the follower's drain at VIN whenever V1 and V2 are held
+     - lv_stress; the power-down rows
+     - RESULT_M3
+   * - M4
+     - The held start-up and the wake cannot reach 5% in 60 us at ss_cold on the plan's chain, and a
+       charge of the sink's gate stopped 0.1 V high still gives 33 to 67 nA of source-sink
+       difference, the pair's whole tail.
+     - risks startup_held, wake, event_peak
+     - the charge stops below the sink's level on a copy of the sink; V2 is held one P diode under
+       VIN so that its descent is short; the chain written as a timed budget
+     - startup_held, event_peak, event_error
+     - RESULT_M4
+   * - M5
+     - A limiter that lifts V1 cannot hold 1.32 V: the follower holds V1 (75 uA to lift it 0.15 V),
+       and a trip node on the tail less a half unit moves 0.6 V in 1 to 2 us.
+     - blocks event_peak
+     - the limiter lifts V2 with 0.4 uA through a small switch, on a pair of its own
+     - event_peak, the recorded sweep
+     - RESULT_M5
+
+Found sound in that review: the gate drive limit in the run state (15 pA at ss, 0 C and 0.13 nA at
+ss, 70 C for 1u/1u at 60 uA), the pass device's leakage in power-down (1.7 nA at ff, 2.2 V, 70 C),
+the limiter's offset, and the V2 floor, whose source junction must fit into V2's budget.

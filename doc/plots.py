@@ -12,13 +12,14 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-PLOTS = ("psrr", "loop", "noise", "load_step", "startup")
+PLOTS = ("psrr", "loop", "noise", "load_step", "startup", "restart")
 CORNERS = ("tt", "ss_cold", "ff_hot")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ff_hot": "tab:red"}
 FULL_LOAD = "60u"
 LIGHT_LOAD = "1u"
 REFERENCE_HZ = 1e6
 WAVE_RUN = "tt_vdd_1.8"
+RESTART_RUN = "tt_case_2.0_vdd_1.8"
 MODEL = "model, from block benches"
 TRANSISTORS = "transistors, extracted core"
 
@@ -43,8 +44,8 @@ def record_file(records, corner, load, name):
     return record_folder(records, corner) / f"load_{load}" / f"{name}.csv"
 
 
-def wave_file(curves, bench, name):
-    return curves / bench / "spec" / bench / WAVE_RUN / name
+def wave_file(curves, bench, name, run=WAVE_RUN):
+    return curves / bench / "spec" / bench / run / name
 
 
 def inputs(plot, args):
@@ -57,6 +58,8 @@ def inputs(plot, args):
         return [record_file(args.records, c, FULL_LOAD, "noise") for c in args.corners]
     if plot == "load_step":
         return [wave_file(args.curves, "droop", "load_step.txt")]
+    if plot == "restart":
+        return [wave_file(args.curves, "event", "event.txt", RESTART_RUN)]
     return [wave_file(args.curves, "startup", "startup_ramp.txt")]
 
 
@@ -222,8 +225,34 @@ def plot_startup(args):
     save(figure, "startup", args)
 
 
+def plot_restart(args):
+    path = wave_file(args.curves, "event", "event.txt", RESTART_RUN)
+    time, vin, vout = read_wave(path, ("time", "v(vin)", "v(vout)"))
+    time = time * 1e6
+
+    figure, (axis,) = new_figure()
+    axis.plot(time, vin, color="tab:gray", label="VIN")
+    axis.plot(time, vout, color="black", label="VOUT")
+
+    # mark the ceiling and where the event rows read the error, 50 us after VIN is back
+    back = 215.0
+    axis.axhline(1.32, color="0.5", linestyle="--", linewidth=0.8)
+    axis.annotate("1.32 V", (time[-1], 1.32), xytext=(-24, 3), textcoords="offset points", fontsize=7, color="0.35")
+    axis.axvline(back + 50, color="0.5", linestyle=":", linewidth=0.8)
+    axis.annotate("error read 50 us after VIN is back", (back + 50, 0.3), xytext=(4, 0), textcoords="offset points",
+                  fontsize=7, color="0.35")
+    axis.set_title("Restart after VIN falls to 0 V for 5 us, 5 us edges, 10 uA load, tt, 1.8 V")
+    axis.set_xlabel("Time (us)")
+    axis.set_ylabel("Voltage (V)")
+    axis.set_xlim(180, 400)
+    axis.grid(True, linewidth=0.3)
+    axis.legend(fontsize=7, loc="lower right")
+    footer(figure, TRANSISTORS, shown(path.parent))
+    save(figure, "restart", args)
+
+
 PLOTTERS = {"psrr": plot_psrr, "loop": plot_loop, "noise": plot_noise, "load_step": plot_load_step,
-            "startup": plot_startup}
+            "startup": plot_startup, "restart": plot_restart}
 
 
 def main():
