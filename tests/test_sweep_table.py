@@ -1,25 +1,26 @@
-"""benches/sweep_table.py: the supply dip sweep's table from signoff's values.csv."""
+"""benches/sweep_table.py: the supply dip sweep's table from the event bench's run folders."""
 import importlib.util
 import pathlib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CASES = ROOT / "tests" / "cases"
+RUNS = ROOT / "tests" / "cases" / "sweep_runs"
 spec = importlib.util.spec_from_file_location("sweep_table", ROOT / "benches" / "sweep_table.py")
 sweep_table = importlib.util.module_from_spec(spec)
 spec.loader.exec_module(sweep_table)
 
 
-def test_reads_each_run_with_both_figures():
-    runs = sweep_table.read_runs(CASES / "sweep_values.csv")
+def test_reads_each_run_and_lists_the_failed_one():
+    runs, failed = sweep_table.read_runs(RUNS)
     assert len(runs) == 4
     assert runs[("tt", 1.5, 1.0, "30u")] == {"peak": 1.41, "error": 2.0}
     assert runs[("ss_cold", 2.2, 1.0, "2u")]["peak"] == pytest.approx(1.3)
+    assert failed == [("ff_hot", 1.5, 0.0, "5u")]
 
 
 def test_misses_are_the_high_peak_and_the_large_error():
-    runs = sweep_table.read_runs(CASES / "sweep_values.csv")
+    runs, _ = sweep_table.read_runs(RUNS)
     assert sweep_table.misses(runs) == [("tt", 1.5, 0.0, "30u"), ("tt", 1.5, 1.0, "30u")]
     text = sweep_table.table(runs)
     assert "1.410 /  2.00*" in text
@@ -43,36 +44,31 @@ def test_hold_times_in_microseconds():
     assert sweep_table.hold_us("500n") == pytest.approx(0.5)
 
 
-def test_a_run_without_its_error_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n"
-                      "event_peak,tt case=0.0 hold=2u level=1.0 vdd=1.5,1.25,V,extracted\n")
-    with pytest.raises(sweep_table.BadInput, match="lacks error"):
-        sweep_table.read_runs(values)
+def test_the_last_printed_value_counts():
+    assert sweep_table.printed("a = 1\nb = 2\na = 3\n", "a") == 3.0
+    assert sweep_table.printed("b = 2\n", "a") is None
 
 
-def test_a_garbled_value_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\n"
-                      "event_peak,tt case=0.0 hold=2u level=1.0 vdd=1.5,1.2x5,V,extracted\n")
+def test_a_garbled_value_fails():
     with pytest.raises(sweep_table.BadInput, match="not a number"):
-        sweep_table.read_runs(values)
+        sweep_table.printed("event_peak_v = 1.2x5\n", "event_peak_v")
 
 
-def test_a_where_without_the_dip_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\nevent_peak,tt vdd=1.5,1.25,V,extracted\n")
+def test_a_folder_without_the_dip_fails(tmp_path):
+    (tmp_path / "tt_case_0.0_vdd_1.5").mkdir()
     with pytest.raises(sweep_table.BadInput, match="without level"):
-        sweep_table.read_runs(values)
+        sweep_table.read_runs(tmp_path)
 
 
-def test_a_missing_file_fails_the_command(tmp_path, capsys):
-    assert sweep_table.main([str(tmp_path / "absent.csv")]) == 1
+def test_an_empty_or_missing_folder_fails(tmp_path):
+    with pytest.raises(sweep_table.BadInput, match="no run folders"):
+        sweep_table.read_runs(tmp_path)
+    with pytest.raises(sweep_table.BadInput, match="no run folders"):
+        sweep_table.read_runs(tmp_path / "absent")
+
+
+def test_the_command_fails_on_a_failed_run_and_on_a_missing_folder(tmp_path, capsys):
+    assert sweep_table.main([str(RUNS)]) == 1
+    assert "no value" in capsys.readouterr().out
+    assert sweep_table.main([str(tmp_path / "absent")]) == 1
     assert "sweep_table:" in capsys.readouterr().err
-
-
-def test_a_file_without_event_values_fails(tmp_path):
-    values = tmp_path / "values.csv"
-    values.write_text("row,where,value,unit,netlist\npsrr,tt vdd=1.5,30,dB,extracted\n")
-    with pytest.raises(sweep_table.BadInput, match="no event_peak"):
-        sweep_table.read_runs(values)
