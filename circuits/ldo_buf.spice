@@ -1,6 +1,6 @@
 * ldo_buf: pass gate follower with drain clamp and hold-off
 
-.subckt ldo_buf VIN GND IN OUT PBIAS REARM OPEN
+.subckt ldo_buf VIN GND IN OUT PBIAS REARM OPEN VOUT
 
 * bias the follower
 XSRC OUT PBIAS VIN VIN sg13_hv_pmos w=124u l=4u ng=31 $ 31 P units: 0.75 uA for the follower, 25 nA for the stack
@@ -38,5 +38,10 @@ XDH IN IN held VIN sg13_hv_pmos w=20u l=1u $ diode, wide: V2 about 0.5 V under V
 XHD drain alive VIN VIN sg13_hv_pmos w=1u l=0.5u $ holds the follower's drain at VIN
 XRALIVE alive REARM GND GND sg13_hv_nmos w=0.5u l=2u $ long, so that its turn-off stays slow enough for the simulator
 XOALIVE alive OPEN GND GND sg13_hv_nmos w=0.5u l=2u $ same as XRALIVE
+
+* limit the pass device's drive in dropout
+* XAW lifts V2 once V1 is more than about one threshold under VOUT, so that the loop is not wound up
+* when VIN comes back after a dip.
+XAW IN OUT VOUT VIN sg13_hv_pmos w=10u l=1u $ off in regulation: VOUT minus V1 is at most 0.41 V, against 0.7 V at ss_cold
 
 .ends ldo_buf

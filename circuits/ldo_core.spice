@@ -14,15 +14,10 @@
 .subckt ldo_core VIN VOUT VREF FB GND NBIAS PBIAS V2 V2BUF REARM
 XEA VIN GND FB VREF V2 NBIAS kick ldo_ea
 XCB VIN GND VOUT V2 NBIAS PBIAS kick REARM open ldo_cbuf
-XBUF VIN GND V2BUF v1 PBIAS REARM open ldo_buf
+XBUF VIN GND V2BUF v1 PBIAS REARM open VOUT ldo_buf
 XFF VOUT GND v1 NBIAS ldo_ff
 XPASS VIN v1 VOUT ldo_pass
 
 XCPB PBIAS VIN cap_cmim w=36.5u l=36.5u   $ 2 pF bypass, so every supply-side source rides on VIN at 1 MHz
 
-
-* Limit the pass device's drive in dropout
-* XAW lifts V2 once V1 is more than about one threshold under VOUT, so that the loop is not wound up
-* when VIN comes back after a dip.
-XAW V2 v1 VOUT VIN sg13_hv_pmos w=10u l=1u   $ off in regulation: VOUT minus V1 is at most 0.41 V, against 0.7 V at ss_cold
 .ends ldo_core

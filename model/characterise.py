@@ -12,8 +12,12 @@ COLUMNS = ("vin", "pbias", "nbias", "vref", "fb", "kick", "v2", "v2buf", "v1", "
 # inner nets that a block bench probes, by block
 PROBES = {"ldo_cbuf": ("x",), "ldo_ff": ("gate",)}
 
-# the current buffer's start-up latch in its running state (as in the psrr bench)
-NODESETS = {"ldo_cbuf": {"sense": "vin", "startup": "gnd", "run": "vin"}}
+# the start-up latches and holds in their running state
+NODESETS = {"ldo_cbuf": {"sense": "vin", "run": "vin", "ncopy": "gnd", "stop": "vin"},
+            "ldo_ea": {"trip": "vin"}, "ldo_buf": {"alive": "vin"}}
+
+# nets that rest at ground in the run state and carry no signal: the re-arm lines
+GROUNDED = ("rearm", "open")
 
 # the net where each block's noise current enters the model, read as the current into a
 # noiseless 1 ohm termination: every block's impedance there is many kilohms
@@ -67,7 +71,7 @@ def held_block(block, op, terminated=None):
     source's (net, name)."""
     lines, nodes, sources = [], [], []
     for index, net in enumerate(block.nets):
-        if net == "gnd":
+        if net == "gnd" or net in GROUNDED:
             nodes.append("0")
             continue
         if net not in COLUMNS:
@@ -131,7 +135,7 @@ def measure(folder, blocks, op, include_lines):
         for block in blocks:
             # a source's current is what the block pushes into the net through it
             for index, net in enumerate(block.nets):
-                if net == "gnd":
+                if net == "gnd" or net in GROUNDED:
                     continue
                 name = f"i(V{port_node(block, index)})"
                 if name not in data:
