@@ -246,8 +246,9 @@ LEFT_LANES = [
     "cb.sense", "buf.alive", "ea.mirror", "ea.kick_p",
     ("cb.src1", "cb.src3"), ("cb.src2", "cb.src4"),
     ("cb.diode1", "cb.diode3"), ("cb.diode2", "cb.diode4"),
-    "cb.pgate", "PBIAS", "VIN",
-    "GND", "NBIAS", "kick", "cb.startup", "cb.run", "cb.pdown", "cb.nref", "cb.dref", "cb.ngate", "cb.sgate",
+    "cb.stop", "cb.pgate", "PBIAS", "VIN",
+    "GND", "NBIAS", "kick", "open", "REARM", "cb.run", "cb.pdown", "cb.ncopy", "cb.nref", "cb.dref", "cb.ngate",
+    "cb.sgate",
     ("cb.sink1", "cb.sink3", "cb.sink5", "cb.sink7", "cb.sink9"),
     ("cb.sink2", "cb.sink4", "cb.sink6", "cb.sink8"),
     ("cb.rep1", "cb.rep3", "cb.rep5", "cb.rep7", "cb.rep9"),
@@ -263,11 +264,15 @@ X_ROWS = 0.5 + len(LEFT_LANES) * PITCH + 3.0
 # V2 gets its own lane over the middle of the source array and the pair, so that its tracks span only
 # its own drains. V1, the follower's gate (V2BUF, joined to V2 above the core) and the two nets that
 # V1's capacitors couple get theirs at the right end of their rows, beside those capacitors.
+# V1's lane also runs down to XAW's gate in the amplifier's tail row, so that XAW's drain can sit
+# next to V2's lane: the follower drives V1, which bears the long wire better than V2 would.
+# The clamp's drain rises on a short lane from XHD in the pass row to the clamp's row.
 LANES["V2"] = X_ROWS + 51.0
 LANES["v1"] = X_ROWS + 141.0
 LANES["V2BUF"] = X_ROWS + 139.76
 LANES["buf.cg"] = X_ROWS + 139.14
 LANES["ff.gate"] = X_ROWS + 138.52
+LANES["buf.drain"] = X_ROWS + 108.4
 
 
 # Current buffer: sink and replica array
@@ -322,18 +327,28 @@ for index in reversed(range(len(SINK_ARRAY))):
 
 CB_N_BIAS = [
     ("ptap1", "GND"),
-    ("XSPL", "nmosHV", 20, 1, 2, "cb.pdown", "NBIAS", "GND"),
+    ("XSPL", "nmosHV", 30, 1, 3, "cb.pdown", "NBIAS", "GND"),
     ("ptap1", "GND"),
-    ("XIN", "nmosHV", 1, 4, 1, "cb.startup", "cb.sense", "GND"),
-    ("XIN2", "nmosHV", 1, 4, 1, "cb.run", "cb.startup", "GND"),
+    ("XRSENSE", "nmosHV", 0.5, 2, 1, "cb.sense", "REARM", "GND"),
+    ("XIN", "nmosHV", 1, 4, 1, "open", "cb.sense", "GND"),
+    ("XIN2", "nmosHV", 1, 4, 1, "cb.run", "open", "GND"),
     ("ptap1", "GND"),
-    ("XKT", "nmosHV", 9, 1, 18, "cb.x", "kick", "GND"),
+    ("XKT", "nmosHV", 9, 0.5, 9, "cb.x", "kick", "GND"),
     ("ptap1", "GND"),
     ("XCGR", "nmosHV", 7, 2, 1, "cb.pgate", "cb.cggate", "cb.xrep"),
     ("ptap1", "GND"),
+    ("XCIN", "nmosHV", 1, 4, 1, "cb.stop", "cb.ncopy", "GND"),
+    ("ptap1", "GND"),
 ]
-row("cb_n_bias", CB_N_BIAS, ["GND", "cb.cggate", "cb.xrep", "cb.x", "kick", "NBIAS", "cb.pdown", "cb.startup",
-                             "cb.run", "cb.pgate", "cb.sense"])
+
+# ngate's copy, one string of four
+for unit in range(1, 5):
+    upper = "cb.ncopy" if unit == 1 else f"cb.nc{unit - 1}"
+    lower = "GND" if unit == 4 else f"cb.nc{unit}"
+    CB_N_BIAS += [(f"XNC{unit}", "nmosHV", 0.8, 10, 1, upper, "cb.ngate", lower), ("ptap1", "GND")]
+row("cb_n_bias", CB_N_BIAS, ["GND", "cb.cggate", "cb.xrep", "cb.x", "kick", "NBIAS", "cb.pdown", "open",
+                             "cb.run", "cb.pgate", "cb.sense", "REARM", "cb.stop", "cb.ncopy", "cb.ngate",
+                             "cb.nc1", "cb.nc2", "cb.nc3"])
 
 CB_N_REFERENCE = [
     ("ptap1", "GND"),
@@ -352,12 +367,12 @@ CB_N_REFERENCE = [
     ("XGD6", "nmosHV", 0.5, 4, 1, "cb.gdiode5", "cb.cggate", "cb.knee"),
     ("ptap1", "GND"),
     ("XSN", "nmosHV", 2, 4, 1, "cb.sense", "NBIAS", "cb.refsw"),
-    ("XSW", "nmosHV", 1, 1, 1, "cb.refsw", "cb.startup", "GND"),
+    ("XSW", "nmosHV", 1, 1, 1, "cb.refsw", "open", "GND"),
     ("ptap1", "GND"),
 ]
 row("cb_n_reference", CB_N_REFERENCE, ["GND", "cb.nref", "cb.dref", "cb.ref1", "cb.ref2", "cb.ref3", "cb.cggate",
                                        "cb.gdiode1", "cb.gdiode2", "cb.gdiode3", "cb.gdiode4", "cb.gdiode5",
-                                       "cb.knee", "cb.sense", "NBIAS", "cb.refsw", "cb.startup"])
+                                       "cb.knee", "cb.sense", "NBIAS", "cb.refsw", "open"])
 
 CB_N_KNEE = [("ptap1", "GND")]
 for unit in range(1, 9):
@@ -380,17 +395,23 @@ CB_P_VIN = [
     ("XGP1", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
     ("ntap1", "VIN"),
     ("XGP2", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
-    ("XSC1", "pmosHV", 0.8, 10, 1, "cb.sense", "cb.pgate", "VIN"),
+    ("XSC1", "pmosHV", 0.4, 10, 1, "cb.sense", "cb.pgate", "VIN"),
     ("ntap1", "VIN"),
-    ("XIP", "pmosHV", 1, 4, 1, "cb.startup", "cb.sense", "VIN"),
-    ("XIP2", "pmosHV", 1, 4, 1, "cb.run", "cb.startup", "VIN"),
+    ("XIP", "pmosHV", 1, 4, 1, "open", "cb.sense", "VIN"),
+    ("XIP2", "pmosHV", 1, 4, 1, "cb.run", "open", "VIN"),
     ("ntap1", "VIN"),
-    ("XSLN", "pmosHV", 28, 0.5, 4, "cb.feedn", "PBIAS", "VIN"),
-    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.run", "cb.feedn"),
+    ("XSLN", "pmosHV", 14, 0.5, 4, "cb.feedn", "PBIAS", "VIN"),
+    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.fed", "cb.run", "cb.feedn"),
+    ("XSTOP", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.stop", "cb.fed"),
+    ("ntap1", "VIN"),
+    ("XCPU", "pmosHV", 4, 4, 1, "cb.copyp", "PBIAS", "VIN"),
+    ("XCEN", "pmosHV", 1, 0.5, 1, "cb.ncopy", "cb.run", "cb.copyp"),
+    ("ntap1", "VIN"),
+    ("XCIP", "pmosHV", 1, 4, 1, "cb.stop", "cb.ncopy", "VIN"),
     ("ntap1", "VIN"),
 ]
-row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "PBIAS", "cb.feedn", "cb.startup", "cb.run",
-                           "cb.nref", "cb.ngate", "cb.cggate"])
+row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "PBIAS", "cb.feedn", "cb.fed", "open", "cb.run",
+                           "cb.nref", "cb.ngate", "cb.cggate", "cb.stop", "cb.copyp", "cb.ncopy"])
 
 # Each of these P devices has its body on its own node, so each has its own n-well and tap.
 CB_P_WELLS = [
@@ -473,23 +494,41 @@ EA_MIRROR = [
 row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_1", "ea.kick_p", "kick", "cb.run"],
     x0=LANES["V2"] - 53.3)
 
+# V2 takes the shared middle strip of two fingers in XCG, XFLOOR, Xlim_sw and XAW, next to V2's lane.
+# The output limiter's pair sits just left of XCG, so that trip stays short, and its P devices in an
+# n-well of their own on VIN at the right.
 EA_TAIL = [
     ("ptap1", "GND"),
     ("Xtail", "nmosHV", 2.65, 4, 1, "ea.tail", "ea.tail_gate", "GND"),
     ("Xkick_n", "nmosHV", 1, 4, 1, "ea.kick_p", "ea.tail_gate", "GND"),
-    ("Xkick_tail", "nmosHV", 3, 4, 1, "ea.ktail", "ea.tail_gate", "GND"),
+    ("Xkick_tail", "nmosHV", 2, 4, 1, "ea.ktail", "ea.tail_gate", "GND"),
     ("ptap1", "GND"),
-    ("Xkick_dio", "nmosHV", 0.5, 1, 1, "kick", "kick", "GND"),
+    ("Xkick_dio", "nmosHV", 0.5, 0.5, 1, "kick", "kick", "GND"),
     ("Xkick_det", "nmosHV", 32, 0.5, 8, "kick", "FB", "ea.ktail"),
-    ("Xkick_ref", "nmosHV", 0.5, 0.5, 1, "ea.kdrain", "VREF", "ea.ktail"),
+    ("Xkick_ref", "nmosHV", 1, 0.5, 1, "ea.kdrain", "VREF", "ea.ktail"),
     ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
+    ("ptap1", "GND"),
+    ("Xtrip_tail", "nmosHV", 1, 4, 1, "ea.ttail", "ea.tail_gate", "GND"),
+    ("Xtrip_ref", "nmosHV", 2, 2, 1, "VIN", "VREF", "ea.ttail"),
+    ("Xtrip_det", "nmosHV", 1, 2, 1, "ea.trip", "FB", "ea.ttail"),
     ("ptap1", "GND"),
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
     ("ptap1", "GND"),
+    # drawn with V2 as its drain, though V2 is its source in the schematic, for the shared strip
+    ("XFLOOR", "nmosHV", 8, 2, 2, "V2", "cb.cggate", "VIN"),
+    ("ptap1", "GND"),
+    ("gap", 3.0),
+    ("ntap1", "VIN"),
+    ("Xlim_sw", "pmosHV", 1, 0.5, 2, "V2", "ea.trip", "ea.limit"),
+    ("XAW", "pmosHV", 10, 1, 2, "V2", "v1", "VOUT"),
+    ("ntap1", "VIN"),
+    ("Xtrip_src", "pmosHV", 2, 4, 1, "ea.trip", "ea.kick_p", "VIN"),
+    ("Xlim_src", "pmosHV", 32, 1, 4, "ea.limit", "ea.kick_p", "VIN"),
+    ("ntap1", "VIN"),
 ]
-row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate", "kick", "FB",
-                         "ea.ktail", "VREF", "ea.kdrain", "VIN"],
-    x0=LANES["V2"] - 36.8)
+row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "VIN", "v1", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate",
+                         "kick", "FB", "ea.ktail", "VREF", "ea.kdrain", "ea.ttail", "ea.trip", "ea.limit", "VOUT"],
+    x0=LANES["V2"] - 53.3)
 
 # The pair in two rows, ABBA over BAAB, with a dummy at each end and a tap between every two.
 PAIR_UNIT = ("nmosHV", 10, 5, 2)
@@ -519,6 +558,9 @@ row("resistors", RESISTORS, ["NBIAS", "ea.tail_gate", "cb.ngate", "cb.sgate"])
 
 BUF_N = [
     ("ptap1", "GND"),
+    ("XRALIVE", "nmosHV", 0.5, 2, 1, "buf.alive", "REARM", "GND"),
+    ("XOALIVE", "nmosHV", 0.5, 2, 1, "buf.alive", "open", "GND"),
+    ("ptap1", "GND"),
     ("XNS", "nmosHV", 4, 4, 2, "buf.cg", "buf.sinkgate", "GND"),
     ("XND", "nmosHV", 2, 4, 1, "buf.sinkgate", "buf.sinkgate", "GND"),
     ("ptap1", "GND"),
@@ -531,8 +573,9 @@ BUF_N = [
     ("XSNK_ff", "nmosHV", 2, 4, 1, "ff.pdiode", "NBIAS", "GND"),
     ("ptap1", "GND"),
 ]
-row("buf_n", BUF_N, ["GND", "buf.sinkgate", "NBIAS", "ff.pdiode", "ff.local", "ff.pg", "VOUT", "ff.gate", "buf.cg"],
-    x0=LANES["v1"] - 70.0)
+row("buf_n", BUF_N, ["GND", "buf.alive", "open", "REARM", "buf.sinkgate", "NBIAS", "ff.pdiode", "ff.local", "ff.pg",
+                     "VOUT", "ff.gate", "buf.cg"],
+    x0=LANES["v1"] - 80.0)
 
 BUF_SOURCE = [
     ("ntap1", "VIN"),
@@ -547,13 +590,17 @@ PASS = [
     ("ntap1", "VIN"),
     ("XAP", "pmosHV", 8, 4, 2, "buf.alive", "PBIAS", "VIN"),
     ("XPU", "pmosHV", 6, 0.5, 1, "v1", "buf.alive", "VIN"),
-    ("XPV", "pmosHV", 1, 0.5, 1, "V2BUF", "buf.alive", "VIN"),
+    ("XHD", "pmosHV", 1, 0.5, 1, "buf.drain", "buf.alive", "VIN"),
     ("ntap1", "VIN"),
     ("XG", "pmosHV", 1, 0.5, 1, "GND", "V2BUF", "v1"),
     ("XPN", "pmosHV", 2, 4, 1, "buf.sinkgate", "PBIAS", "VIN"),
     ("ntap1", "VIN"),
+    ("XPV", "pmosHV", 4, 1, 1, "buf.held", "buf.alive", "VIN"),
+    ("XDH", "pmosHV", 20, 1, 2, "V2BUF", "V2BUF", "buf.held"),
+    ("ntap1", "VIN"),
 ]
-row("pass", PASS, ["V2BUF", "VIN", "v1", "PBIAS", "VOUT", "buf.alive", "GND", "buf.sinkgate"],
+row("pass", PASS, ["V2BUF", "VIN", "v1", "PBIAS", "VOUT", "buf.alive", "GND", "buf.sinkgate", "buf.held",
+                   "buf.drain"],
     x0=LANES["v1"] - 75.0)
 
 # The follower, its clamp and the feed-forward bias each sit in an n-well on their own body.
@@ -589,7 +636,7 @@ LEFT_CAPS = [
     ("XSCC", 4.5, "cb.sense", "GND", "sink5"),
     ("XCPB", 36.5, "PBIAS", "VIN", "sink5"),
     ("Xtail_cap", 25.8, "ea.tail_gate", "GND", "sink5"),
-    ("XCA", 11.5, "buf.alive", "GND", "sink5"),
+    ("XCA", 11.5, "buf.alive", "VIN", "sink5"),
 ]
 capacitors(LEFT_CAPS, -1.0, "right")
 
@@ -605,7 +652,7 @@ for net, ys in lane_ys.items():
     x = LANES[net]
     rect("Metal3", x - TRACK / 2, min(ys) - 0.3, x + TRACK / 2, max(ys) + 0.3, net)
 
-for port in ["VIN", "VOUT", "VREF", "FB", "GND", "NBIAS", "PBIAS", "V2", "V2BUF"]:
+for port in ["VIN", "VOUT", "VREF", "FB", "GND", "NBIAS", "PBIAS", "V2", "V2BUF", "REARM"]:
     ys = lane_ys[port]
     top.shapes(ly.layer(*LABEL)).insert(db.DText(port, db.DTrans(LANES[port], (min(ys) + max(ys)) / 2)))
 
