@@ -16,7 +16,7 @@ XDUT vin vout vref 0 skoldo
 * so a start-up device that never conducts can't hide behind the ramp's capacitive kick.
 .param held=0
 .ic v(xdut.nbias)=0 v(xdut.pbias)={held*vdd} v(xdut.xbias.cascode)={held*vdd} v(xdut.xbias.mirror)={held*vdd}
-+ v(xdut.xbias.degen)=0 v(xdut.rearm)=0
++ v(xdut.xbias.degen)=0 v(xdut.xbias.startup)=0
 
 * the rest of the held case starts from the operating point with the bias core at zero; these node
 * sets guide it there (the output off and its gate drive at VIN), where gmin stepping alone failed

@@ -16,11 +16,9 @@ XPDIODE_CAS cascode cascode PBIAS PBIAS sg13_hv_pmos w=20u l=1u ng=1   $ wide, s
 XPMIRROR_CAS NBIAS cascode mirror mirror sg13_hv_pmos w=20u l=1u ng=1  $ same as XPDIODE_CAS, so mirror sits at PBIAS
 
 * Pull the cascode node low while the core is off
-* The start-up gate leaves the block as REARM: it is high exactly while the core carries less than
-* its leak, which re-arms the core's start-up holds and latch.
-XNSTART cascode REARM GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
-XNSENSE REARM NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
-XCST VIN REARM cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp
+XNSTART cascode startup GND GND sg13_hv_nmos w=1u l=4u ng=1        $ long, so the start-up pull stays near a microamp and NBIAS does not overshoot far
+XNSENSE startup NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=4         $ four N units, sink over twice the leak at every corner
+XCST VIN startup cap_cmim w=5.75u l=5.75u                          $ 0.05 pF couples the input ramp onto the start-up gate, so the core starts during the ramp
 
 * Stop the pull once the P diode runs
 * NBIAS carries about 2 pF and lags the P side by microseconds, so a stop taken from NBIAS alone
@@ -28,7 +26,7 @@ XCST VIN REARM cap_cmim w=5.75u l=5.75u                          $ 0.05 pF coupl
 * start-up device as soon as the P side carries about the leak.
 XPSENSE sensed PBIAS VIN VIN sg13_hv_pmos w=4u l=4u               $ one P unit
 XNSD sensed sensed GND GND sg13_hv_nmos w=2u l=4u                 $ one N unit as a diode, a few tens of fF
-XNFAST REARM sensed GND GND sg13_hv_nmos w=2u l=4u              $ one N unit, mirrors the P copy onto the start-up gate
+XNFAST startup sensed GND GND sg13_hv_nmos w=2u l=4u              $ one N unit, mirrors the P copy onto the start-up gate
 
 * Charge NBIAS while it lags
 * lag stays high while the P side leads NBIAS by more than four to one. XNBOOST then adds sixteen
@@ -79,6 +77,16 @@ XPLEAK36 leak36 GND leak35 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 36 of 40
 XPLEAK37 leak37 GND leak36 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 37 of 40
 XPLEAK38 leak38 GND leak37 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 38 of 40
 XPLEAK39 leak39 GND leak38 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 39 of 40
-XPLEAK40 REARM GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 40 of 40
+XPLEAK40 startup GND leak39 VIN sg13_hv_pmos w=0.3u l=10u ng=1   $ 40 of 40
+
+* Re-arm the core while this one starts
+* REARM is the start-up gate through two inverters, high while the gate is above about half of VIN,
+* that is while the core carries less than its leak. The inverters keep the core's lanes off the
+* start-up gate, which the leak charges with 8 nA at ss_cold: loaded directly with them, it took
+* 19 us to start the core from the leak. Both inputs rest at a rail, so they draw nothing then.
+XRI1P rearm_n startup VIN VIN sg13_hv_pmos w=0.5u l=2u   $ small input, a few fF on the start-up gate
+XRI1N rearm_n startup GND GND sg13_hv_nmos w=0.5u l=2u   $ same
+XRI2P REARM rearm_n VIN VIN sg13_hv_pmos w=2u l=1u       $ drives REARM's lanes in the core
+XRI2N REARM rearm_n GND GND sg13_hv_nmos w=1u l=1u       $ same
 
 .ends ldo_bias

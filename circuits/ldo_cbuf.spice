@@ -94,7 +94,7 @@ XCGC cggate sgate cap_cmim w=36.5u l=36.5u                 $ 2 pF on the sink ga
 * at about half its final current, so that pgate has nearly arrived when its pull stops; at a
 * quarter, the source lagged the sink by up to 85 mV after a short cycle and VOUT overshot. It is a
 * single device, because a stack of long ones took 2 us to pass its current.
-XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.4u l=10u         $ a quarter of the diode's W/L
+XSC1 sense pgate VIN VIN sg13_hv_pmos w=0.6u l=10u         $ a quarter of the diode's W/L
 XSN sense NBIAS refsw GND sg13_hv_nmos w=2u l=4u           $ one N unit
 XSW refsw OPEN GND GND sg13_hv_nmos w=1u l=1u             $ switch
 XSCC sense GND cap_cmim w=4.5u l=4.5u                      $ 30 fF, so sense starts low
@@ -105,28 +105,21 @@ XIN2 run OPEN GND GND sg13_hv_nmos w=1u l=4u              $ inverter
 
 * Charge the large gates from the bias, so that nothing flows before the bias core runs
 XSLN feedn PBIAS VIN VIN sg13_hv_pmos w=14u l=0.5u         $ about 2 uA into ngate
-XSSN fed run feedn VIN sg13_hv_pmos w=4u l=0.5u            $ switch
+XSSN ngate run feedn VIN sg13_hv_pmos w=4u l=0.5u          $ switch
 XSPS pdown run pgate pgate sg13_hv_pmos w=4u l=0.5u        $ switch, own well so that it still conducts with pgate near its level
-XSPL pdown NBIAS GND GND sg13_hv_nmos w=30u l=1u           $ about 0.45 uA out of pgate, which arrives about when ngate stops
+XSPL pdown NBIAS GND GND sg13_hv_nmos w=45u l=1u           $ about 0.45 uA out of pgate, which arrives about when ngate stops
 
 * Hold V2 at VIN until the source's gate has arrived
 XHV OUT run VIN VIN sg13_hv_pmos w=1u l=0.5u               $ same as the buffer's hold on V2
 
-* Stop ngate's charge below its level
-* A copy of a sink string at a fifth of its W/L, gated by ngate, takes one P unit from ncopy once
-* the sink carries about 85% of its final current, and the inverter then opens XSTOP. The sink's
-* gate so approaches its level from below, and the helper finishes the rest. Stopped by the latch
-* alone, the charge over-drove ngate by up to 0.3 V after a short cycle, the sink led the source by
-* 0.1 to 0.2 uA for 20 to 50 us, and VOUT rose to 1.42 to 1.62 V.
-XSTOP ngate stop fed VIN sg13_hv_pmos w=4u l=2u            $ switch in series with XSSN
-XCPU copyp PBIAS VIN VIN sg13_hv_pmos w=4u l=4u            $ one P unit
-XCEN ncopy run copyp VIN sg13_hv_pmos w=1u l=2u            $ switch: nothing flows here once the latch closes
-XNC1 ncopy ngate nc1 GND sg13_hv_nmos w=0.8u l=10u         $ 1 of 4, a fifth of a sink string's W/L in all
-XNC2 nc1 ngate nc2 GND sg13_hv_nmos w=0.8u l=10u           $ 2 of 4
-XNC3 nc2 ngate nc3 GND sg13_hv_nmos w=0.8u l=10u           $ 3 of 4
-XNC4 nc3 ngate GND GND sg13_hv_nmos w=0.8u l=10u           $ 4 of 4
-XCIP stop ncopy VIN VIN sg13_hv_pmos w=1u l=4u             $ inverter, long for the simulator as the latch's
-XCIN stop ncopy GND GND sg13_hv_nmos w=1u l=4u             $ inverter
+* Clamp ngate at its level while the charge runs
+* XHLP2 joins the helper while the latch is open, twenty times its width: the charge and the helper's
+* own 0.1 uA then flow at XHLP's density, so ngate stops at its final level rather than one helper
+* VSG at 2 uA above it. Stopped by the latch alone, the charge over-drove ngate by up to 0.3 V after
+* a short cycle, the sink led the source by 0.1 to 0.2 uA for 20 to 50 us, and VOUT rose to 1.42 to
+* 1.62 V; a comparator on a copy of the sink stopped it below, but oscillated.
+XHLP2 clamp dref ngate ngate sg13_hv_pmos w=400u l=1u ng=40  $ twenty XHLP in 10 um fingers
+XCLS clamp OPEN GND GND sg13_hv_nmos w=4u l=1u             $ switch: off once the latch closes
 
 * Re-arm the latch while the bias core starts
 XRSENSE sense REARM GND GND sg13_hv_nmos w=0.5u l=2u       $ long, so that its turn-off stays slow enough for the simulator
@@ -137,5 +130,5 @@ XKT x KICK GND GND sg13_hv_nmos w=9u l=0.5u ng=9           $ 18 times the detect
 * Keep V2 above x
 * In dropout the pair pulls V2 down to x, the common-gate device leaves saturation and the Miller
 * current no longer reaches V2, so VOUT followed VIN back up after the dip (1.94 V at ff_hot).
-XFLOOR VIN cggate OUT GND sg13_hv_nmos w=8u l=2u           $ off in regulation, where V2 sits at least 0.27 V above x; small for V2's junction
+XFLOOR VIN cggate OUT GND sg13_hv_nmos w=16u l=2u           $ off in regulation, where V2 sits at least 0.27 V above x; small for V2's junction
 .ends ldo_cbuf

@@ -246,8 +246,8 @@ LEFT_LANES = [
     "cb.sense", "buf.alive", "ea.mirror", "ea.kick_p",
     ("cb.src1", "cb.src3"), ("cb.src2", "cb.src4"),
     ("cb.diode1", "cb.diode3"), ("cb.diode2", "cb.diode4"),
-    "cb.stop", "cb.pgate", "PBIAS", "VIN",
-    "GND", "NBIAS", "kick", "open", "REARM", "cb.run", "cb.pdown", "cb.ncopy", "cb.nref", "cb.dref", "cb.ngate",
+    "cb.pgate", "PBIAS", "VIN",
+    "GND", "NBIAS", "kick", "open", "REARM", "cb.run", "cb.pdown", "cb.clamp", "cb.nref", "cb.dref", "cb.ngate",
     "cb.sgate",
     ("cb.sink1", "cb.sink3", "cb.sink5", "cb.sink7", "cb.sink9"),
     ("cb.sink2", "cb.sink4", "cb.sink6", "cb.sink8"),
@@ -327,7 +327,7 @@ for index in reversed(range(len(SINK_ARRAY))):
 
 CB_N_BIAS = [
     ("ptap1", "GND"),
-    ("XSPL", "nmosHV", 30, 1, 3, "cb.pdown", "NBIAS", "GND"),
+    ("XSPL", "nmosHV", 45, 1, 3, "cb.pdown", "NBIAS", "GND"),
     ("ptap1", "GND"),
     ("XRSENSE", "nmosHV", 0.5, 2, 1, "cb.sense", "REARM", "GND"),
     ("XIN", "nmosHV", 1, 4, 1, "open", "cb.sense", "GND"),
@@ -337,18 +337,11 @@ CB_N_BIAS = [
     ("ptap1", "GND"),
     ("XCGR", "nmosHV", 7, 2, 1, "cb.pgate", "cb.cggate", "cb.xrep"),
     ("ptap1", "GND"),
-    ("XCIN", "nmosHV", 1, 4, 1, "cb.stop", "cb.ncopy", "GND"),
+    ("XCLS", "nmosHV", 4, 1, 1, "cb.clamp", "open", "GND"),
     ("ptap1", "GND"),
 ]
-
-# ngate's copy, one string of four
-for unit in range(1, 5):
-    upper = "cb.ncopy" if unit == 1 else f"cb.nc{unit - 1}"
-    lower = "GND" if unit == 4 else f"cb.nc{unit}"
-    CB_N_BIAS += [(f"XNC{unit}", "nmosHV", 0.8, 10, 1, upper, "cb.ngate", lower), ("ptap1", "GND")]
 row("cb_n_bias", CB_N_BIAS, ["GND", "cb.cggate", "cb.xrep", "cb.x", "kick", "NBIAS", "cb.pdown", "open",
-                             "cb.run", "cb.pgate", "cb.sense", "REARM", "cb.stop", "cb.ncopy", "cb.ngate",
-                             "cb.nc1", "cb.nc2", "cb.nc3"])
+                             "cb.run", "cb.pgate", "cb.sense", "REARM", "cb.clamp"])
 
 CB_N_REFERENCE = [
     ("ptap1", "GND"),
@@ -395,23 +388,17 @@ CB_P_VIN = [
     ("XGP1", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
     ("ntap1", "VIN"),
     ("XGP2", "pmosHV", 4, 4, 1, "cb.cggate", "PBIAS", "VIN"),
-    ("XSC1", "pmosHV", 0.4, 10, 1, "cb.sense", "cb.pgate", "VIN"),
+    ("XSC1", "pmosHV", 0.6, 10, 1, "cb.sense", "cb.pgate", "VIN"),
     ("ntap1", "VIN"),
     ("XIP", "pmosHV", 1, 4, 1, "open", "cb.sense", "VIN"),
     ("XIP2", "pmosHV", 1, 4, 1, "cb.run", "open", "VIN"),
     ("ntap1", "VIN"),
     ("XSLN", "pmosHV", 14, 0.5, 4, "cb.feedn", "PBIAS", "VIN"),
-    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.fed", "cb.run", "cb.feedn"),
-    ("XSTOP", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.stop", "cb.fed"),
-    ("ntap1", "VIN"),
-    ("XCPU", "pmosHV", 4, 4, 1, "cb.copyp", "PBIAS", "VIN"),
-    ("XCEN", "pmosHV", 1, 0.5, 1, "cb.ncopy", "cb.run", "cb.copyp"),
-    ("ntap1", "VIN"),
-    ("XCIP", "pmosHV", 1, 4, 1, "cb.stop", "cb.ncopy", "VIN"),
+    ("XSSN", "pmosHV", 4, 0.5, 1, "cb.ngate", "cb.run", "cb.feedn"),
     ("ntap1", "VIN"),
 ]
-row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "PBIAS", "cb.feedn", "cb.fed", "open", "cb.run",
-                           "cb.nref", "cb.ngate", "cb.cggate", "cb.stop", "cb.copyp", "cb.ncopy"])
+row("cb_p_vin", CB_P_VIN, ["VIN", "cb.pgate", "cb.sense", "PBIAS", "cb.feedn", "open", "cb.run",
+                           "cb.nref", "cb.ngate", "cb.cggate"])
 
 # Each of these P devices has its body on its own node, so each has its own n-well and tap.
 CB_P_WELLS = [
@@ -420,11 +407,22 @@ CB_P_WELLS = [
     ("gap", 4.5),
     ("ntap1", "cb.ngate"),
     ("XHLP", "pmosHV", 20, 1, 2, "GND", "cb.dref", "cb.ngate", "cb.ngate"),
+    # XHLP2 in four parts with a tap between, for the latch-up rule's 20 um to a well tie
+    ("ntap1", "cb.ngate"),
+    ("XHLP2", "pmosHV", 100, 1, 10, "cb.clamp", "cb.dref", "cb.ngate", "cb.ngate"),
+    ("ntap1", "cb.ngate"),
+    ("XHLP2", "pmosHV", 100, 1, 10, "cb.clamp", "cb.dref", "cb.ngate", "cb.ngate"),
+    ("ntap1", "cb.ngate"),
+    ("XHLP2", "pmosHV", 100, 1, 10, "cb.clamp", "cb.dref", "cb.ngate", "cb.ngate"),
+    ("ntap1", "cb.ngate"),
+    ("XHLP2", "pmosHV", 100, 1, 10, "cb.clamp", "cb.dref", "cb.ngate", "cb.ngate"),
+    ("ntap1", "cb.ngate"),
     ("gap", 4.5),
     ("ntap1", "cb.pgate"),
     ("XSPS", "pmosHV", 4, 0.5, 1, "cb.pdown", "cb.run", "cb.pgate", "cb.pgate"),
 ]
-row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.ngate", "cb.pgate", "cb.dref", "GND", "cb.pdown", "cb.run"])
+row("cb_p_wells", CB_P_WELLS, ["cb.nref", "cb.ngate", "cb.pgate", "cb.dref", "GND", "cb.pdown", "cb.run",
+                               "cb.clamp"])
 
 
 # Current buffer: source and local P diode array
@@ -509,24 +507,24 @@ EA_TAIL = [
     ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
     ("ptap1", "GND"),
     ("Xtrip_tail", "nmosHV", 1, 4, 1, "ea.ttail", "ea.tail_gate", "GND"),
-    ("Xtrip_ref", "nmosHV", 2, 2, 1, "VIN", "VREF", "ea.ttail"),
-    ("Xtrip_det", "nmosHV", 1, 2, 1, "ea.trip", "FB", "ea.ttail"),
+    ("Xtrip_ref", "nmosHV", 5, 2, 5, "VIN", "VREF", "ea.ttail"),
+    ("Xtrip_det", "nmosHV", 4, 2, 4, "ea.trip", "FB", "ea.ttail"),
     ("ptap1", "GND"),
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
     ("ptap1", "GND"),
     # drawn with V2 as its drain, though V2 is its source in the schematic, for the shared strip
-    ("XFLOOR", "nmosHV", 8, 2, 2, "V2", "cb.cggate", "VIN"),
+    ("XFLOOR", "nmosHV", 16, 2, 2, "V2", "cb.cggate", "VIN"),
     ("ptap1", "GND"),
     ("gap", 3.0),
     ("ntap1", "VIN"),
-    ("Xlim_sw", "pmosHV", 1, 0.5, 2, "V2", "ea.trip", "ea.limit"),
-    ("XAW", "pmosHV", 10, 1, 2, "V2", "v1", "VOUT"),
+    ("Xlim_sw", "pmosHV", 1, 1, 2, "V2", "ea.trip", "ea.limit"),
+    ("XAW", "pmosHV", 20, 1, 2, "V2BUF", "v1", "VOUT"),
     ("ntap1", "VIN"),
     ("Xtrip_src", "pmosHV", 2, 4, 1, "ea.trip", "ea.kick_p", "VIN"),
-    ("Xlim_src", "pmosHV", 32, 1, 4, "ea.limit", "ea.kick_p", "VIN"),
+    ("Xlim_src", "pmosHV", 16, 1, 2, "ea.limit", "ea.kick_p", "VIN"),
     ("ntap1", "VIN"),
 ]
-row("ea_tail", EA_TAIL, ["V2", "ea.kick_p", "VIN", "v1", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate",
+row("ea_tail", EA_TAIL, ["V2", "V2BUF", "ea.kick_p", "VIN", "v1", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate",
                          "kick", "FB", "ea.ktail", "VREF", "ea.kdrain", "ea.ttail", "ea.trip", "ea.limit", "VOUT"],
     x0=LANES["V2"] - 53.3)
 
@@ -636,7 +634,7 @@ LEFT_CAPS = [
     ("XSCC", 4.5, "cb.sense", "GND", "sink5"),
     ("XCPB", 36.5, "PBIAS", "VIN", "sink5"),
     ("Xtail_cap", 25.8, "ea.tail_gate", "GND", "sink5"),
-    ("XCA", 11.5, "buf.alive", "VIN", "sink5"),
+    ("XCA", 8.165, "buf.alive", "VIN", "sink5"),
 ]
 capacitors(LEFT_CAPS, -1.0, "right")
 
