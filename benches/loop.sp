@@ -8,12 +8,8 @@ RSUP sup vin 1
 VREFS refs 0 dc 0.6
 RREF refs vref 100k
 CREF vref 0 1p
-ILOAD vout 0 dc 1u
-
-* the output regulating and the start-up latches in their running state: the operating point has a
-* second solution with the branch's start-up detector unlatched and V2 held at VIN, which the real
-* start-up leaves behind
-.nodeset v(vout)=1.2 v(fb)=0.6 v(xcore.xcb.sense)={vdd} v(xcore.open)=0 v(xcore.xcb.run)={vdd}
+.param load=1u
+ILOAD vout 0 dc {load}
 
 XCORE vin vout vref fb 0 nbias pbias v2 v2buf rearm ldo_core
 XBIAS vin 0 nbias pbias rearm ldo_bias
@@ -22,74 +18,93 @@ XCOUT vout 0 ldo_cout
 VZ v2buf v2 dc 0 ac 1
 IZ 0 v2 dc 0 ac 0
 
-* A pin of 100 Mohm to 1.2 V guides gmin stepping to the regulating state: without it, or with
-* 10 Mohm, gmin stepping failed at some corner and load. Its 10 nS is a 3000th of the output's
-* admittance at the lowest unity-gain crossing (250 pF at 20 kHz, 31 uS), and it carries under
-* 30 pA at the operating point, against a load of 1 uA or more; the fourth attempt's 10 Mohm is
-* still a 300th of that admittance.
-RPIN vout vpin 100meg
-VPIN vpin 0 1.2
+* node sets on the nets between blocks, from the end of the start-up transient below
+.param start_vout=0 start_fb=0 start_v2=0 start_v1=0 start_kick=0 start_nbias=0 start_pbias=0
+.nodeset v(vout)={start_vout} v(fb)={start_fb} v(v2)={start_v2} v(v2buf)={start_v2} v(xcore.v1)={start_v1}
++ v(xcore.kick)={start_kick} v(nbias)={start_nbias} v(pbias)={start_pbias}
 
-* ngspice's own reltol for the operating points: with the 1e-4 that the transients need, Newton's
-* method failed at ss_cold and 1.5 V. The absolute tolerances are tightened to the nA-level
-* branches, and longer iteration limits and gmin steps of 3 rather than 10 let gmin stepping
-* converge. Where it failed, ngspice fell back to a 10 us transient, whose end is no operating point
-* (VOUT below ground with the load's current). keepopinfo keeps each AC analysis's own operating
-* point as a plot, so the guard reads the point that the AC is taken at.
-.option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 keepopinfo
+* the same nets at zero when the start-up transient begins
+* With uic, ngspice starts a transient from the node sets as well, which after the first load hold
+* the previous load's operating point; the transient then stopped on 'timestep too small' at 1 ns.
+.ic v(vout)=0 v(fb)=0 v(v2)=0 v(v2buf)=0 v(xcore.v1)=0 v(xcore.kick)=0 v(nbias)=0 v(pbias)=0
+
+* keepopinfo keeps each AC analysis's operating point as a plot, so the guard reads the point that
+* the AC is taken at
+.option keepopinfo
 
 .control
-* Operating points are tried in this order until the guard accepts one: gmin steps of 3, 2 and 1.5
-* with the 100 Mohm pin, 3 with 10 Mohm, 1.2 with 100 Mohm. Which of them converges changes with
-* the corner, the load and any change of the drawn core (design notes, failure 44), so the bench
-* does not rely on one. Each attempt is the pair of AC analyses itself, and the guard reads each
-* one's own operating point. It refuses an operating point that is not the regulating one rather
-* than measure around it: the divider's DC ratio is one half within microvolts, and the transient
-* fallback's ends that were seen left FB 60 mV off it.
-define at_regulation(vo, fbv) abs(vo - 1.2) < 0.1 and abs(fbv - vo/2) < 1m
-set gminfactors = ( 3 2 1.5 3 1.2 )
-set pins = ( 100meg 100meg 100meg 10meg 100meg )
+* guard: refuse a point that is not regulating
+* FB is held to the divider's share of VOUT at the end of the start-up transient, not to one half:
+* the divider's own mismatch moves FB up to 1.9 mV off half of VOUT in the 30 samples at tt.
+define at_regulation(vo, fbv, ratio) abs(vo - 1.2) < 0.1 and abs(fbv - ratio*vo) < 1m
 
 foreach load 1u 3u 10u 30u 60u
-  alter ILOAD dc = $load
-  set accepted = 0
-  foreach attempt 1 2 3 4 5
-    option gminfactor=$gminfactors[$attempt]
-    alter RPIN resistance = $pins[$attempt]
+  * transient tolerances, as in the start-up bench
+  option reltol=1e-4 abstol=1e-12 vntol=1e-6
 
-    * voltage injection
-    alter VZ acmag = 1
-    alter IZ acmag = 0
-    ac dec 40 10 100meg
-    set vplot = $curplot
-    setplot previous
-    set vok = 0
-    if at_regulation(v(vout), v(fb))
-      set vok = 1
-    end
+  * start-up transient
+  * The supply and the load ramp up in 10 us, as in the start-up bench, and settle for 290 us; the
+  * end gives the node sets of both AC analyses' operating point. The circuit has a second DC
+  * solution, with the start-up detector unlatched and V2 held at VIN, and where gmin stepping lands
+  * from fixed guesses changed with the corner, the load and the drawn core (design notes, failures
+  * 20 and 44). reset drops the ramps and keeps the sample's mismatch.
+
+  let supply = @vsup[dc]
+  alter @vsup[pwl] = [ 0 0 10u $&supply ]
+  alter @iload[pwl] = [ 0 0 10u $load ]
+  tran 0.1u 300u uic
+  let n = length(time) - 1
+  let end_vout = v(vout)[n]
+  let end_fb = v(fb)[n]
+  let end_v2 = v(v2)[n]
+  let end_v1 = v(xcore.v1)[n]
+  let end_kick = v(xcore.kick)[n]
+  let end_nbias = v(nbias)[n]
+  let end_pbias = v(pbias)[n]
+  alterparam load = $load
+  alterparam start_vout = $&end_vout
+  alterparam start_fb = $&end_fb
+  alterparam start_v2 = $&end_v2
+  alterparam start_v1 = $&end_v1
+  alterparam start_kick = $&end_kick
+  alterparam start_nbias = $&end_nbias
+  alterparam start_pbias = $&end_pbias
+  let share = end_fb/end_vout
+  set share = $&share
+  reset
+
+  * ngspice's own reltol for the operating point: with the 1e-4 that the transients need,
+  * Newton's method failed at ss_cold and 1.5 V. The absolute tolerances are tightened to the
+  * nA-level branches, and longer iteration limits and gmin steps of 3 rather than 10 let gmin
+  * stepping converge. nodedamping scales down Newton steps of over 10 V: without it, gmin stepping
+  * from these node sets failed at ff_hot and at tt, 2.2 V, on the schematic.
+  option reltol=1e-3 abstol=1e-14 vntol=1e-7 itl1=500 itl2=500 gminfactor=3 nodedamping=1
+
+  * voltage injection
+  alter VZ acmag = 1
+  alter IZ acmag = 0
+  ac dec 40 10 100meg
+  set vplot = $curplot
+  setplot previous
+  if at_regulation(v(vout), v(fb), $share)
     setplot $vplot
-
-    * current injection, at the same operating point
-    if $vok = 1
-      alter VZ acmag = 0
-      alter IZ acmag = 1
-      ac dec 40 10 100meg
-      set iplot = $curplot
-      setplot previous
-      if at_regulation(v(vout), v(fb))
-        set accepted = 1
-      end
-      setplot $iplot
-    end
-    if $accepted = 1
-      break
-    end
-  end
-  if $accepted = 0
+  else
     echo "operating point lost at $load"
     quit 1
   end
-  echo "load $load, operating point attempt $attempt"
+
+  * current injection, from the same node sets
+  alter VZ acmag = 0
+  alter IZ acmag = 1
+  ac dec 40 10 100meg
+  set iplot = $curplot
+  setplot previous
+  if at_regulation(v(vout), v(fb), $share)
+    setplot $iplot
+  else
+    echo "operating point lost at $load"
+    quit 1
+  end
 
   * return ratio from the two injections
   let tv = -{$vplot}.v(v2)/{$vplot}.v(v2buf)

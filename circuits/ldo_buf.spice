@@ -42,6 +42,6 @@ XOALIVE alive OPEN GND GND sg13_hv_nmos w=0.5u l=2u $ same as XRALIVE
 * limit the pass device's drive in dropout
 * XAW lifts V2 once V1 is more than about one threshold under VOUT, so that the loop is not wound up
 * when VIN comes back after a dip.
-XAW IN OUT VOUT VIN sg13_hv_pmos w=20u l=1u $ off in regulation: VOUT minus V1 is at most 0.41 V, against 0.7 V at ss_cold
+XAW IN OUT VOUT VIN sg13_hv_pmos w=10u l=1u $ off in regulation: VOUT minus V1 is at most 0.41 V, against 0.7 V at ss_cold
 
 .ends ldo_buf

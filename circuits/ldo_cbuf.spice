@@ -130,5 +130,5 @@ XKT x KICK GND GND sg13_hv_nmos w=9u l=0.5u ng=9           $ 18 times the detect
 * Keep V2 above x
 * In dropout the pair pulls V2 down to x, the common-gate device leaves saturation and the Miller
 * current no longer reaches V2, so VOUT followed VIN back up after the dip (1.94 V at ff_hot).
-XFLOOR VIN cggate OUT GND sg13_hv_nmos w=16u l=2u           $ off in regulation, where V2 sits at least 0.27 V above x; small for V2's junction
+XFLOOR VIN cggate OUT GND sg13_hv_nmos w=8u l=2u           $ off in regulation, where V2 sits at least 0.27 V above x; small for V2's junction
 .ends ldo_cbuf

@@ -11,7 +11,7 @@ seconds and writes ``build/gds/ldo_core.gds``, which is never committed. ``make 
 Floorplan
 ---------
 
-The core is 237.5 x 614.8 um, as ``make layout`` draws it. Its devices stand in one column of rows,
+The core is 238.7 x 625.5 um, as ``make layout`` draws it. Its devices stand in one column of rows,
 from the sink array at the bottom to the follower, the feed-forward devices and the pass device at the top. Every row has a channel of
 Metal2 tracks above it, one track a net. Each source or drain strip and each gate contact rises on a
 Metal1 stub to its net's track, so stubs and tracks of two nets never cross on one layer. Tracks reach
@@ -80,6 +80,13 @@ gate, the mirror) are kept apart from nets held to GND or VOUT, with VIN and GND
 groups. C2 is drawn with its top plate on V2 and its bottom plate on VIN, as in the schematic, so
 the VIN plate shields V2 from the substrate.
 
+The restart devices sit with their blocks. The output limiter's pair, the V2 floor (XFLOOR) and
+the gate drive limit (XAW) are in the amplifier's tail row beside V2's lane, each with its V2 or
+V2BUF terminal on the shared middle strip of two fingers; the limiter's P devices and XAW share a
+VIN n-well there, and V1's lane runs down to that row for XAW's gate. ngate's clamp follower XHLP2
+sits next to XHLP in ngate's n-well, in four parts with a tap between, for the latch-up rule's 20
+um to a well tie. REARM reaches the latch's and the buffer's re-arm switches on its own lane.
+
 Ports
 -----
 
@@ -96,6 +103,8 @@ Every port is labelled on its Metal3 lane in the top cell.
      - its lane over the middle of the pair and the source array
    * - V2BUF
      - its lane at the right of the follower; V2 and V2BUF are not joined inside the core
+   * - REARM
+     - its own lane at the left, among the nets held to GND
 
 Changing a device
 -----------------
