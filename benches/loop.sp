@@ -38,38 +38,56 @@ IZ 0 v2 dc 0 ac 0
 * the divider's own mismatch moves FB up to 1.9 mV off half of VOUT in the 30 samples at tt.
 define at_regulation(vo, fbv, ratio) abs(vo - 1.2) < 0.1 and abs(fbv - ratio*vo) < 1m
 
-foreach load 1u 3u 10u 30u 60u
-  * transient tolerances, as in the start-up bench
-  option reltol=1e-4 abstol=1e-12 vntol=1e-6
+* start-up transient, then each load in turn
+* The supply and the load ramp up in 10 us, as in the start-up bench; the load then steps through
+* 3, 10, 30 and 60 uA with 5 us edges, 60 us each. The end of each plateau gives the node sets of
+* that load's operating point. The circuit has a second DC solution, with the start-up detector
+* unlatched and V2 held at VIN, and where gmin stepping lands from fixed guesses changed with the
+* corner, the load and the drawn core (design notes, failures 20 and 44). One transient with steps
+* takes a third of the time of a start-up for each load.
+option reltol=1e-4 abstol=1e-12 vntol=1e-6
+let supply = @vsup[dc]
+alter @vsup[pwl] = [ 0 0 10u $&supply ]
+alter @iload[pwl] = [ 0 0 10u 1u 150u 1u 155u 3u 215u 3u 220u 10u 280u 10u 285u 30u 345u 30u 350u 60u 410u 60u ]
+tran 0.1u 410u uic
+set ends = ( 150u 215u 280u 345u 409u )
+set loads = ( 1u 3u 10u 30u 60u )
+* each plateau's end, kept in lists: the transient's plot is gone after the first reset
+set list_vout = ( )
+set list_fb = ( )
+set list_v2 = ( )
+set list_v1 = ( )
+set list_kick = ( )
+set list_nbias = ( )
+set list_pbias = ( )
+foreach index 1 2 3 4 5
+  meas tran end_vout find v(vout) at=$ends[$index]
+  meas tran end_fb find v(fb) at=$ends[$index]
+  meas tran end_v2 find v(v2) at=$ends[$index]
+  meas tran end_v1 find v(xcore.v1) at=$ends[$index]
+  meas tran end_kick find v(xcore.kick) at=$ends[$index]
+  meas tran end_nbias find v(nbias) at=$ends[$index]
+  meas tran end_pbias find v(pbias) at=$ends[$index]
+  set list_vout = ( $list_vout $&end_vout )
+  set list_fb = ( $list_fb $&end_fb )
+  set list_v2 = ( $list_v2 $&end_v2 )
+  set list_v1 = ( $list_v1 $&end_v1 )
+  set list_kick = ( $list_kick $&end_kick )
+  set list_nbias = ( $list_nbias $&end_nbias )
+  set list_pbias = ( $list_pbias $&end_pbias )
+end
 
-  * start-up transient
-  * The supply and the load ramp up in 10 us, as in the start-up bench, and settle for 290 us; the
-  * end gives the node sets of both AC analyses' operating point. The circuit has a second DC
-  * solution, with the start-up detector unlatched and V2 held at VIN, and where gmin stepping lands
-  * from fixed guesses changed with the corner, the load and the drawn core (design notes, failures
-  * 20 and 44). reset drops the ramps and keeps the sample's mismatch.
-
-  let supply = @vsup[dc]
-  alter @vsup[pwl] = [ 0 0 10u $&supply ]
-  alter @iload[pwl] = [ 0 0 10u $load ]
-  tran 0.1u 300u uic
-  let n = length(time) - 1
-  let end_vout = v(vout)[n]
-  let end_fb = v(fb)[n]
-  let end_v2 = v(v2)[n]
-  let end_v1 = v(xcore.v1)[n]
-  let end_kick = v(xcore.kick)[n]
-  let end_nbias = v(nbias)[n]
-  let end_pbias = v(pbias)[n]
+foreach index 1 2 3 4 5
+  set load = $loads[$index]
   alterparam load = $load
-  alterparam start_vout = $&end_vout
-  alterparam start_fb = $&end_fb
-  alterparam start_v2 = $&end_v2
-  alterparam start_v1 = $&end_v1
-  alterparam start_kick = $&end_kick
-  alterparam start_nbias = $&end_nbias
-  alterparam start_pbias = $&end_pbias
-  let share = end_fb/end_vout
+  alterparam start_vout = $list_vout[$index]
+  alterparam start_fb = $list_fb[$index]
+  alterparam start_v2 = $list_v2[$index]
+  alterparam start_v1 = $list_v1[$index]
+  alterparam start_kick = $list_kick[$index]
+  alterparam start_nbias = $list_nbias[$index]
+  alterparam start_pbias = $list_pbias[$index]
+  let share = $list_fb[$index]/$list_vout[$index]
   set share = $&share
   reset
 

@@ -59,8 +59,8 @@ Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=0.5u   $ diode at XKT's length
 * follower holds V1. In regulation trip rests at VIN and nothing flows in limit. The kick's tail
 * gave up the half unit, so the two pairs draw what the kick alone drew.
 Xtrip_tail ttail tail_gate GND GND sg13_hv_nmos w=1u l=4u   $ half an N unit
-Xtrip_det trip INP ttail GND sg13_hv_nmos w=4u l=2u ng=4    $ four units of 1u/2u: the offset is n Ut ln 1.25 and the rest systematic
-Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=5u l=2u ng=5     $ five units of the same
+Xtrip_det trip INP ttail GND sg13_hv_nmos w=8u l=4u ng=4    $ four units of 2u/4u: the offset is n Ut ln 1.5 and the rest systematic
+Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=12u l=4u ng=6    $ six units of the same, large for matching
 Xtrip_src trip kick_p VIN VIN sg13_hv_pmos w=2u l=4u        $ a quarter P unit at the diode's length, half the tail
 Xlim_src limit kick_p VIN VIN sg13_hv_pmos w=16u l=1u       $ 32 half units, 0.4 uA, over any source-sink difference of the branch
 Xlim_sw OUT trip limit VIN sg13_hv_pmos w=1u l=1u           $ small gate, so trip moves fast; 1 um for the simulator
