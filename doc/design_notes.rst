@@ -453,6 +453,108 @@ Failures found at the crossings
     the plate in ``layout/ldo_core.py`` too and rebuilds the extraction (``make extract``), so the
     transistors see the fault as the model does (1.1 and 1.06 dB at tt, scratch, 2026-12-24).
 
+Failures of the restarts
+------------------------
+
+The restarts (``doc/modes_plan.rst``) were found on the schematic with the supply-event bench and
+then checked on the drawn core. Each figure below is from a ``signoff sim`` of the named bench on
+2026-12-24, schematic unless it says extracted, on the code of that step.
+
+50. The held start-up ran VOUT to VIN: 1.50 V and 2.20 V at tt, 1.50 V at ss_cold (startup bench,
+    held case, printed for the first time). Cause: with VIN up and the bias core at zero, the
+    operating point leaves the branch's latch in its running state, so no start-up charge runs and
+    the holds let go with the sink's gate at zero. Fix: REARM, the bias core's start-up gate,
+    re-arms the latch and the holds whenever the core starts.
+
+51. A cycle to 0 V for 5 us overshot to 1.42 to 1.62 V. Cause: the bias core restarts at once, the
+    latch re-opens, and ngate's 4 uA charge runs until the latch closes on the source's gate; the
+    helper XHLP clamps ngate at its 4 uA level, 0.3 V high (1.05 to 1.19 V against 0.74 to 0.77 V),
+    and the sink leads the source by 0.1 to 0.2 uA for 20 to 50 us, more than the pair's 33 nA.
+    Attempts: a 1 uA charge (held start-up 13% at ss_cold); a comparator on a copy of the sink that
+    opened the charge at 85% of its current, which oscillated while dref settled (5 toggles, the
+    extracted ramp start-up 26 to 45% at ss_cold); a source follower onto ngate from a copy of its
+    level, which had no headroom at ss_cold, 1.5 V (held start-up 54%). Fix: XHLP2, twenty times
+    XHLP, joins it while the latch is open, so the charge and the helper's current flow at XHLP's
+    density and ngate stops at its final level (case 2 peaks 1.20 to 1.29 V).
+
+52. A dip to 1.0 V for 30 us overshot to 1.94 V at ff_hot, 2.2 V, with VOUT following VIN back up.
+    Cause: in dropout the pair pulls V2 down onto x, the common-gate device leaves saturation and the
+    Miller current no longer reaches V2. Fix: XFLOOR keeps V2 above x (1.42 V), and XAW keeps V1
+    within about one threshold of VOUT in dropout (1.33 V).
+
+53. The output limiter's first cut lifted V1: the follower holds V1, within 70 to 90 mV a decade of
+    current, and the peaks stayed at 1.46 to 1.51 V. Fix: it lifts V2.
+
+54. The limiter's trip device shared the kick detector's tail, and with FB far above VREF it fed the
+    tail; the kick's FB device conducted in reverse into KICK and latched the kick on, with VOUT
+    stuck at VIN (2.19 V at ff_hot, 2.2 V). Fix: a pair of its own on half of the kick's tail, so the
+    two draw what the kick alone drew.
+
+55. The trip point was 33 to 38 mV above VREF at FB (VOUT 1.27 V), beyond the 5% window, with
+    devices of other widths and lengths than their sources. Fix: unit devices of one size, four on
+    FB against five, then, for the function bench's sample 19, which regulated at VOUT 1.221 V and
+    collapsed to 0.98 V once the limiter tripped in regulation, four against six units of 2u/4u:
+    22.6 to 23.8 mV over the corners (VOUT 1.245 to 1.248 V), 1.6 mV sigma.
+
+56. A doubled kick, for the start-up at ss_cold, raised VOUT's rise to 0.2 to 0.26 V/us at tt; the
+    kick's node lagged by about 1 us at its end and VOUT overshot to 1.44 to 1.48 V. Fix: the kick
+    current as before, with XKT at its diode's length.
+
+57. V2 held through a diode below VIN, to shorten its descent: XPV, with its source on the diode, let
+    go before XPU as alive rose, V2 slid to 0.62 V with V1 still held, and VOUT jumped by 1.2 V in 1
+    us once V1 went. Fix: XPV's source on VIN, the diode XDH below it.
+
+58. After a short cycle the source lagged the sink (pgate 85 mV short at ff_hot, 1.5 V), and VOUT
+    overshot as the sink led. Cause: the latch stopped pgate's pull with the diode at a quarter of
+    its current. Fix: the copy XSC1 at three eighths of the diode's W/L and the pull XSPL 45u/1u.
+
+59. With the holds let go only after the latch, alive's 0.2 pF took 25 us at ss_cold. Fix: 0.1 pF.
+
+60. 'Timestep too small' in the start-up at ss_cold and in the regulation bench at tt, and an
+    operating point that failed in the held case at tt, 2.2 V. Fix: the re-arm switches, XCEN and the
+    limiter's switch at 1 or 2 um, and node sets that guide the held case's operating point to the
+    output off.
+
+61. Extracted, the held start-up at ss_cold, 1.5 V missed by 47 to 73%: the bias core started from
+    the leak only after 19 us. Cause: REARM was the start-up gate itself, and its lanes and switches
+    in the core took its capacitance to about 175 fF, which the leak's 8 nA charges at 46 mV/us.
+    Fix: REARM through two inverters in the bias core (held start-up 0.2 to 4.9%, extracted).
+
+62. A detector of VIN's collapse powered from VOUT, for the dips to 0.5 V, never fired: VOUT
+    discharges into VIN through the pass device during the dip (0.6 V within 5 us). Dropped.
+
+63. 2 pF from pgate to VIN, to keep the source's gate through a dip: peaks rose to 1.35 to 1.40 V and
+    the start-up at ss_cold, 2.2 V missed (26%, extracted). Dropped.
+
+64. Under mismatch the AC benches lost their operating point in 4 of 30 samples (review D6). Fix:
+    each takes its node sets from a start-up transient of the same sample, holds FB to the divider's
+    share that the transient settled to, and damps Newton's steps; the loop bench steps the load
+    through one transient rather than starting up once for each load, which takes a third of the time.
+
+The supply dip sweep (run X)
+----------------------------
+
+SWEEP_TABLE
+
+Rows still open after the restarts
+----------------------------------
+
+**event_peak** (1.32 V). Worst EVENT_PEAK_WORST. Attempts, each in full at every corner and both
+inputs: (1) re-arm from the bias core with the V2 floor and the gate drive limit, 1.42 V on the
+schematic at ff_hot, 2.2 V, dip to 1.0 V; (2) with the output limiter on V2 and ngate's clamp,
+1.325 V on the schematic and 1.361 V extracted; (3) floor and limit twice as wide (16u/2u, 20u/1u),
+1.357 V extracted, and 2 pF from pgate to VIN, 1.397 V. Cause: out of dropout VOUT follows VIN at up
+to 0.24 V/us until the pass device's gate catches up, and the only path that acts on VOUT's level
+within a microsecond is the Miller current; the limiter's comparator runs on nA and needs about a
+microsecond to switch.
+
+**event_error** (5%). Worst EVENT_ERROR_WORST. Attempts: (1) the latch trip at half the diode's
+current, 3.4 to 6.7% on the schematic; (2) ngate clamped by XHLP2, up to 7.2% on the schematic and
+17% extracted; (3) the limiter's current halved to 0.2 uA, 16% extracted, and the pgate capacitor,
+15%. Cause: the branch's source gate loses 50 to 90 mV of its level in a dip and recovers over about
+30 us, so the sink leads and VOUT creeps high; where the limiter then trips, its slow release takes
+VOUT down to 0.95 to 1.1 V.
+
 Open points
 -----------
 
