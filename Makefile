@@ -63,8 +63,10 @@ plots:
 # marks each run that misses 1.32 V or 5 % (doc/design_notes.rst records it)
 SWEEP_LEVELS ?= 1.3,1.2,1.1,1.0,0.5,0
 SWEEP_HOLDS ?= 2u,5u,30u,100u
+# signoff sim exits non-zero where a dip misses its rows; the table records those, and fails itself
+# on any run that gave no value
 sweep: extract
-	$(SIGNOFF) sim signoff/skoldo.toml event --corner tt,ss_cold,ff_hot --at vdd=1.5,2.2 --at case=0 \
+	-$(SIGNOFF) sim signoff/skoldo.toml event --corner tt,ss_cold,ff_hot --at vdd=1.5,2.2 --at case=0 \
 	  --at level=$(SWEEP_LEVELS) --at hold=$(SWEEP_HOLDS) --samples 0 --out build/sweep/events
 	$(PYTHON) benches/sweep_table.py build/sweep/events/spec/event
 

@@ -335,7 +335,7 @@ own benches did not run. Its faults and how each is covered:
      - re-arm from the bias core, bounded charge of the sink's gate, V2 floor, gate drive limit
        and output limiter (``doc/modes_plan.rst``)
      - own rows event_peak, event_error, startup_held, startup_held_peak; the recorded sweep
-     - RESULT_D1
+     - held start-up 3.38% and 1.267 V at worst, line step 32.2 mV with nothing re-armed (met); event_peak 1.371 V at ff_hot, 2.2 V, dip to 1.0 V, and event_error 17.6% at ff_hot, 1.5 V, cycle to 0 V, missed and pending with three attempts (run K); the sweep in run X
    * - D2
      - The drawn core rejects 47 to 53 dB at 1 kHz against about 70 dB on the schematic, and 20.6 dB
        at ff_hot, 1 uA, 31.6 kHz.
@@ -350,7 +350,7 @@ own benches did not run. Its faults and how each is covered:
      - ``make extract`` names the extracted core's block nets as on the schematic
        (``layout/sim_netlist.py``), and every bench uses those names
      - every bench at tt with ``--schematic``
-     - RESULT_D3
+     - met: every bench runs with ``--schematic`` at tt (run T)
    * - D4
      - Only the core is drawn, so there is no macro with outline, pins and abstract.
      - no hard macro yet
@@ -363,13 +363,13 @@ own benches did not run. Its faults and how each is covered:
      - blocks iq
      - every new device is off in the run state; the limiter takes half the kick detector's tail
      - iq row
-     - RESULT_D5
+     - met: 2.396 uA at tt, 1.8 V (run K); the 4 nA over run J is the kick detector's own 1.5 units, of which the limiter's pair now takes half in saturation, where the kick's tail sat in triode
    * - D6
      - Under mismatch the AC benches reached no regulating point in 4 of 30 samples.
      - hides the main figure under mismatch
      - the AC benches take their operating point from a ramped transient of the same sample
      - own rows psrr_mismatch and pm_mismatch, 30 samples at tt
-     - RESULT_D6
+     - met: every one of 30 samples measured, psrr 27.86 dB and pm 55.58 deg at worst (run K)
 
 Review of the modes work order (P1 to P5)
 -----------------------------------------
@@ -391,7 +391,7 @@ Review of the modes work order (P1 to P5)
      - the wake judged 60 us after PD falls; the held start-up has its own rows; the chain budgeted
        at ss_cold
      - startup_held, startup_held_peak; wake (power-down pin)
-     - RESULT_P1
+     - met: held start-up 3.38% at 60 us and 1.267 V at worst (ss_cold, 1.5 V); the ramp start-up 3.56% (run K); the wake not built yet
    * - P2
      - At ff_hot a dip to 1.0 V does not stop the bias core, so nothing re-arms and the loop returns
        wound up; a detector on the size of a drop cannot tell that dip from a legal step.
@@ -399,7 +399,7 @@ Review of the modes work order (P1 to P5)
      - every re-arm is tied to an absolute condition (the bias core starting, VOUT 0.2 V low, VOUT
        above 1.24 V); dropout is kept from winding up by the V2 floor and the gate drive limit
      - event_peak, line_step, line_step_rearm
-     - RESULT_P2
+     - line step 32.2 mV at worst with nothing re-armed (met); the return from a dip to 1.0 V peaks at 1.371 V at ff_hot, 2.2 V (event_peak, pending)
    * - P3
      - An open PD, or one between 0.3 and 0.9 V, is undefined, and PD sits above VIN during a dip.
      - risk to the load
@@ -411,7 +411,7 @@ Review of the modes work order (P1 to P5)
      - risk to the load
      - starting states defined by VOUT; power-down a committed event; the families swept
      - wake, pd_pulse, the recorded sweeps
-     - the supply dips swept (RESULT_P4); power-down not built yet (pending)
+     - the supply dips swept (run X); power-down not built yet (pending)
    * - P5
      - PD high for 1 ms is no long power-down at ss_cold: nodes left to leakage stay charged.
      - latent wake failure
@@ -459,7 +459,7 @@ in the kit; no whole circuit was simulated in this review.
      - blocks lv_stress in power-down
      - a third hold, XHD, keeps the follower's drain at VIN whenever V1 and V2 are held
      - lv_stress; the power-down rows
-     - RESULT_M3
+     - XHD built; lv_stress 0.642 V at worst (run K); the power-down state not built yet
    * - M4
      - The held start-up and the wake cannot reach 5% in 60 us at ss_cold on the plan's chain, and a
        charge of the sink's gate stopped 0.1 V high still gives 33 to 67 nA of source-sink
@@ -468,14 +468,14 @@ in the kit; no whole circuit was simulated in this review.
      - the charge stops below the sink's level on a copy of the sink; V2 is held one P diode under
        VIN so that its descent is short; the chain written as a timed budget
      - startup_held, event_peak, event_error
-     - RESULT_M4
+     - held start-up 3.38% at worst (met, run K); event_error missed (pending)
    * - M5
      - A limiter that lifts V1 cannot hold 1.32 V: the follower holds V1 (75 uA to lift it 0.15 V),
        and a trip node on the tail less a half unit moves 0.6 V in 1 to 2 us.
      - blocks event_peak
      - the limiter lifts V2 with 0.4 uA through a small switch, on a pair of its own
      - event_peak, the recorded sweep
-     - RESULT_M5
+     - the limiter built as stated; event_peak 1.371 V at worst (pending)
 
 Found sound in that review: the gate drive limit in the run state (15 pA at ss, 0 C and 0.13 nA at
 ss, 70 C for 1u/1u at 60 uA), the pass device's leakage in power-down (1.7 nA at ff, 2.2 V, 70 C),

@@ -17,7 +17,9 @@ One run of ``benches/model.py`` does the following, in signoff's run folder for 
    bias core, divider and output capacitor), at 60 uA or the load asked for. It gives the
    transistors' rejection at 1 MHz and the operating point of every net between blocks.
 2. Every block of ``circuits/skoldo.spice`` and ``circuits/ldo_core.spice`` is instantiated alone,
-   each of its ports held by a source at that operating point. One AC run per driven net (VIN,
+   each of its ports held by a source at that operating point, and its start-up latches and holds
+   set to their running state. The re-arm lines REARM and OPEN, which rest at ground in
+   regulation, are tied to ground. One AC run per driven net (VIN,
    PBIAS, NBIAS, VREF, FB, KICK, V2, V2BUF, V1, VOUT) gives the current that each block sends into
    each of its nets per volt, from 10 Hz to 100 MHz. The current buffer's node x and Mf's gate are
    probed as well.
@@ -58,8 +60,10 @@ left out. The output noise figure is an estimate from ``.noise``.
 Figures of the blocks
 ---------------------
 
-At 60 uA, from run R (design notes, section Runs of the revised core); model, from schematic blocks at
-the extracted circuit's operating point.
+At 60 uA, from run R (design notes, section Runs of the revised core), before the restart circuitry;
+model, from schematic blocks at the extracted circuit's operating point. The table has not been read
+again since; the restart devices sit on V2, V2BUF and the bias gates of the amplifier and the
+current buffer, and are off in regulation.
 
 ==========================================  ===========  ===========  ===========
 Figure                                      ss_cold      tt           ff_hot
@@ -88,38 +92,41 @@ output capacitor                            275 pF       250 pF       225 pF
 Agreement with the transistors
 ------------------------------
 
-PSRR at 1 MHz and 60 uA, runs R and J (the same figures). The model is judged by the row
+PSRR at 1 MHz and 60 uA, run K, with the restart circuitry. The model is judged by the row
 model_psrr (at most 3 dB), and its own prediction by model_psrr_db (at least 25 dB).
 
 =========  ==========  ===============  ==============================  ==========
 Corner     Model       Figures alone    Transistors (extracted core)    Error
 =========  ==========  ===============  ==============================  ==========
-ss_cold    28.87 dB    28.42 dB         28.55 dB                        0.32 dB
-tt         30.83 dB    30.82 dB         30.40 dB                        0.43 dB
-ff_hot     33.05 dB    33.86 dB         32.39 dB                        0.66 dB
+ss_cold    27.76 dB    27.52 dB         27.13 dB                        0.63 dB
+tt         29.33 dB    29.58 dB         28.42 dB                        0.91 dB
+ff_hot     31.39 dB    32.24 dB         30.00 dB                        1.39 dB
 =========  ==========  ===============  ==============================  ==========
 
-At 1 uA the model gives 57.5, 53.9 and 49.4 dB against the transistors' 57.3, 54.4 and 50.3 dB
-(ss_cold, tt, ff_hot; run R).
+Before the restart circuitry (runs R and J) the errors were 0.32, 0.43 and 0.66 dB. The new devices
+on V2 and V2BUF, the limiter's switch, the V2 floor and the hold diode, carry wiring that the model's
+schematic blocks leave out (failure 47), and the transistors lost 1.4 dB more than the model.
+
+At 1 uA the model gives 58.0, 54.5 and 49.8 dB against the transistors' 57.5, 55.0 and 51.0 dB
+(ss_cold, tt, ff_hot; run R2).
 
 Phase margin, in degrees, at 1, 3, 10, 30 and 60 uA. The model is at the corner's own input (1.5,
-1.8 and 2.2 V, run R); the loop bench is on the extracted transistors (run J) at 1.5 V for ss_cold
+1.8 and 2.2 V, run R2); the loop bench is on the extracted transistors (run K) at 1.5 V for ss_cold
 and tt and at 2.2 V for ff_hot.
 
 =========  ==================================  ==================================
 Corner     Model                               Loop bench
 =========  ==================================  ==================================
-ss_cold    70.5, 79.9, 76.5, 62.5, 50.7        70.2, 80.2, 76.9, 62.7, 51.0
-tt         64.5, 77.9, 78.8, 67.9, 56.8        63.8, 78.2, 79.4, 68.2, 57.1
-ff_hot     55.5, 72.3, 80.3, 74.2, 65.2        54.3, 71.9, 81.0, 74.5, 65.4
+ss_cold    70.2, 80.0, 76.7, 62.8, 51.0        69.9, 80.3, 77.1, 62.9, 51.2
+tt         63.9, 78.0, 79.0, 68.2, 57.2        63.2, 78.2, 79.6, 68.4, 57.4
+ff_hot     54.5, 72.1, 80.4, 74.4, 65.6        53.2, 71.6, 81.1, 74.8, 65.8
 =========  ==================================  ==================================
 
-Output noise from 10 Hz to 100 kHz at 60 uA and tt is 652 uV rms in the model (run R), against
-660 uV rms from ``.noise`` of the whole extracted circuit (a scratch deck of run R's circuit bench,
-2026-12-24). The current buffer's branch gives 618 uV of it, the bias core 180 uV, the amplifier
+Output noise from 10 Hz to 100 kHz at 60 uA and tt is 656 uV rms in the model (run R2; 652 uV in
+run R, before the restart circuitry), against 660 uV rms from ``.noise`` of the whole extracted
+circuit before the restart circuitry (run N). The current buffer's branch gives 618 uV of it, the bias core 180 uV, the amplifier
 84 uV and the divider 60 uV; the follower, the pass device and Mf give under 12 uV each. The
-model's output noise is 643, 652 and 671 uV rms at ss_cold, tt and ff_hot, and between 645 and 743
-uV rms over every load and corner (run R).
+model's output noise is 646, 656 and 678 uV rms at ss_cold, tt and ff_hot (run R2).
 
 The model also shows the divider's ratio at 1 MHz: 0.395 at tt rather than one half (the bench
 prints divider_ratio; design notes, section Open points). The divider alone gives 0.486, but the amplifier's input (0.28 pF) loads FB
@@ -128,7 +135,7 @@ The phase margins above include it.
 
 Below about 30 kHz the model, like the schematic, reads a better rejection than the extracted
 transistors: at 1 kHz and 60 uA, 70.8 dB against 48.9 dB at tt, and at 30 kHz, 28.2 dB against
-22.4 dB at ff_hot (run R). The cause is not established. It appears only in the drawn core and
+22.4 dB at ff_hot (run R, before the restart circuitry). The cause is not established. It appears only in the drawn core and
 not in the schematic blocks, which the model reproduces exactly (failure 48), so the extracted
 curve is the one to design with (datasheet).
 

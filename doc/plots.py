@@ -237,7 +237,7 @@ def plot_restart(args):
     # mark the ceiling and where the event rows read the error, 50 us after VIN is back
     back = 215.0
     axis.axhline(1.32, color="0.5", linestyle="--", linewidth=0.8)
-    axis.annotate("1.32 V", (time[-1], 1.32), xytext=(-24, 3), textcoords="offset points", fontsize=7, color="0.35")
+    axis.annotate("1.32 V", (400, 1.32), xytext=(-24, 3), textcoords="offset points", fontsize=7, color="0.35")
     axis.axvline(back + 50, color="0.5", linestyle=":", linewidth=0.8)
     axis.annotate("error read 50 us after VIN is back", (back + 50, 0.3), xytext=(4, 0), textcoords="offset points",
                   fontsize=7, color="0.35")

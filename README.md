@@ -15,22 +15,25 @@ The 0.6 V reference comes from outside, so the divider has a gain of 2.
          ┌────┴────┐    ┌────┴────┐     ┌────┴────┐    ┌────┴────┐
  VREF ──►│ ldo_ea  │ V2 │ ldo_buf │ V1  │ldo_pass │    │ldo_bias │─► NBIAS, PBIAS
  FB ────►│ HV pair,├─┬─►│LV follo-├─┬──►│ Mp 300u │    │beta-mul,│
-         │ mirror, │ │  │wer,clamp│ │   │ /0.4u   │    │start-up │
-         │ C2 2 pF,│ │  │ hold-off│ │   └────┬────┘    └─────────┘
-         │kick pair│ │  └─────────┘ │        │ VOUT
-         └────┬────┘ │              │        ├──────────┬────────────┬─────► load
-          kick│ ┌────┴─────┐        │   ┌────┴────┐ ┌───┴─────┐ ┌────┴──────┐
-              └►│ ldo_cbuf │◄─ VOUT └──►│ ldo_ff  │ │ldo_cout │ │ldo_divider│─► FB
-                │CG, Cc 2.6│            │Mf, pseu-│ │ 250 pF  │ │rhigh + MIM│
-                │pF, strong│            │do-resis-│ └─────────┘ └───────────┘
-                │-inversion│            │tor bias │
-                │source and│            └─────────┘
-                │sink with │
+         │ mirror, │ │  │wer,clamp│ │   │ /0.4u   │    │start-up,│─► REARM
+         │ C2 2 pF,│ │  │ holds,  │ │   └────┬────┘    │ buffer  │
+         │kick and │ │  │ drive   │ │        │ VOUT    └─────────┘
+         │limiter  │ │  │ limit   │ │        │
+         └────┬────┘ │  └─────────┘ │        │
+          kick│ ┌────┴─────┐        │        ├──────────┬────────────┬─────► load
+              └►│ ldo_cbuf │◄─ VOUT └──►┌────┴────┐ ┌───┴─────┐ ┌────┴──────┐
+                │CG, Cc 2.6│            │ ldo_ff  │ │ldo_cout │ │ldo_divider│─► FB
+                │pF, strong│            │Mf, pseu-│ │ 250 pF  │ │rhigh + MIM│
+                │-inversion│            │do-resis-│ └─────────┘ └───────────┘
+                │source and│            │tor bias │
+                │sink with │            └─────────┘
                 │replica,  │
                 │start-up  │
-                │latch     │
+                │latch, V2 │
+                │floor     │
                 └──────────┘
         ldo_core = ldo_ea + ldo_cbuf + ldo_buf + ldo_ff + ldo_pass, drawn in layout/ldo_core.py
+        REARM (high while the bias core starts) re-arms the latch in ldo_cbuf and the holds in ldo_buf
 ```
 
 ## Results
@@ -39,42 +42,54 @@ The integrator's view, with the pins, the electrical characteristics, the curves
 simulate the macro, is the datasheet, `doc/datasheet.rst`. The model of errors and noise is
 described in `doc/model.rst`.
 
-From run J in `doc/design_notes.rst` (section Runs of the revised core): `.ci/run` on a clean
-clone with an empty HOME, 2026-12-24, which runs `signoff run signoff/ldo_core.toml` and `signoff
-run signoff/skoldo.toml` whole. Every transistor figure is **extracted**: the drawn core
-(`layout/ldo_core.py`, capacitance only) inside the schematic of the bias core, the divider and the
-output capacitor, which are not drawn; signoff's table calls this "on the schematic" for that
-reason. The model's rows are marked **model**. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C,
-wcs), ff_hot (ff, 2.2 V, 70 C, bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
+From run K in `doc/design_notes.rst` (section Runs of the revised core): `signoff run
+signoff/ldo_core.toml` and `signoff run signoff/skoldo.toml` whole, 2026-12-24, with the restart
+circuitry. Every transistor figure is **extracted**: the drawn core (`layout/ldo_core.py`,
+capacitance only) inside the schematic of the bias core, the divider and the output capacitor, which
+are not drawn; signoff's table calls this "on the schematic" for that reason. The model's rows are
+marked **model**. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V, 70 C,
+bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.2000 to 1.2007 V | tt | met |
-| function, every corner, both inputs | 1.164 to 1.236 V | 1.1996 to 1.2022 V | ss_cold 1.5 V, ff_hot 1.5 V | met |
-| function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1837 to 1.2183 V | tt | met |
-| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 50.97 deg | ss_cold, 2.2 V, 60 uA | met |
-| iq, no load, 1.8 V | at most 2.5 uA | 2.392 uA | tt | met |
-| psrr, 1 MHz, 60 uA | at least 25 dB | 28.55 dB | ss_cold, 1.5 V | met |
-| droop, 1 to 60 uA in 5 us | at most 150 mV | 120.8 mV | ss_cold, 1.5 V | met |
-| droop_stretch | at most 100 mV | 120.8 mV | ss_cold, 1.5 V | missed (stretch, pending) |
-| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 97.5 mV | ss_cold, 1.5 V | met |
-| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.16 mV | ff_hot | met |
-| startup, error 50 us after a 10 us ramp | at most 5 % | 4.19 % | ss_cold, 2.2 V | met |
-| startup_peak (own row) | at most 1.32 V | 1.253 V | ss_cold, 1.5 V | met |
-| bias_start, bias current 50 us after the ramp | at least 5 nA | 16.7 nA | ss_cold, 1.5 V | met |
-| offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 8.93 mV | tt | missed (stretch, pending) |
+| function, every corner, both inputs | 1.164 to 1.236 V | 1.1995 to 1.2032 V | ff_hot 2.2 V | met |
+| function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1738 to 1.2169 V | tt | met |
+| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 51.16 deg | ss_cold, 2.2 V | met |
+| pm_mismatch (own row), 30 samples at tt | at least 45 deg | 55.58 deg | tt, sample 30 | met |
+| iq, no load, 1.8 V | at most 2.5 uA | 2.396 uA | tt | met |
+| psrr, 1 MHz, 60 uA | at least 25 dB | 27.13 dB | ss_cold, 1.5 V | met |
+| psrr_mismatch (own row), 30 samples at tt | at least 25 dB | 27.86 dB | tt, sample 30 | met |
+| droop, 1 to 60 uA in 5 us | at most 150 mV | 124.1 mV | ss_cold, 1.5 V | met |
+| droop_stretch | at most 100 mV | 124.1 mV | ss_cold, 1.5 V | missed (stretch, pending) |
+| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 100.0 mV | ss_cold, 1.5 V | met |
+| regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.38 mV | ff_hot | met |
+| startup, error 50 us after a 10 us ramp | at most 5 % | 3.56 % | tt, 2.2 V | met |
+| startup_peak (own row) | at most 1.32 V | 1.267 V | ss_cold, 1.5 V | met |
+| startup_held (own row), VIN up, bias core at zero, error at 60 us | at most 5 % | 3.38 % | ss_cold, 1.5 V | met |
+| startup_held_peak (own row) | at most 1.32 V | 1.267 V | ss_cold, 1.5 V | met |
+| bias_start, bias current 50 us after the ramp | at least 5 nA | 17.2 nA | ss_cold, 1.5 V | met |
+| event_peak (own row), dip to 1.0 V for 30 us or to 0 V for 5 us, 10 uA | at most 1.32 V | 1.371 V | ff_hot, 2.2 V, dip to 1.0 V | missed (pending) |
+| event_error (own row), 50 us after VIN is back | at most 5 % | 17.6 % | ff_hot, 1.5 V, cycle to 0 V | missed (pending) |
+| line_step (own row), 2.2 to 1.5 to 2.2 V in 1 us, 1 and 60 uA | at most 50 mV | 32.2 mV | ss_cold, 1 uA | met |
+| line_step_rearm (own row), holds re-armed by that step | none | none | every corner | met |
+| offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 9.79 mV | tt | missed (stretch, pending) |
 | lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 0.64 V | ss_cold | met |
-| model_psrr, model against transistors, PSRR at 1 MHz, 60 uA | at most 3 dB | 0.66 dB (model) | ff_hot | met |
-| model_psrr_db (own row), the model's PSRR at 1 MHz, 60 uA | at least 25 dB | 28.87 dB (model) | ss_cold | met |
+| model_psrr, model against transistors, PSRR at 1 MHz, 60 uA | at most 3 dB | 1.39 dB (model) | ff_hot | met |
+| model_psrr_db (own row), the model's PSRR at 1 MHz, 60 uA | at least 25 dB | 27.76 dB (model) | ss_cold | met |
 
-Both verdicts of run J are SIGNOFF PASS. Only SIGNOFF PASS is signed off. The two stretch rows are
-printed as missed and gate nothing; they stand in `signoff/pending` with their best figures and
-attempts. `signoff/skoldo.toml` also plants two circuit faults (a dead start-up device, and C2's
-bottom plate on ground, which must move the model's own rejection), and both are caught.
-`signoff/ldo_core.toml` judges the drawn core alone: DRC in the kit's KLayout deck, LVS,
-extraction, psrr extracted and the planted layout fault. At the crossings of the specification's
-ranges (ss at 70 C, ff at 0 C, and the passives against the transistors; run H) every row is met.
-The whole `.ci/run` took 5 minutes. The floorplan and its matching are in `doc/core_layout.rst`.
+Run K's verdicts are SIGNOFF PASS for ldo_core and SIGNOFF OPEN for skoldo: the supply-event rows
+are missed and stand in `signoff/pending` with their best figures, causes and attempts. Only
+SIGNOFF PASS is signed off. The two stretch rows are printed as missed and gate nothing. The
+recorded sweep of supply dips (`make sweep`, run X) and what it misses are in the design notes.
+`signoff/skoldo.toml` also plants three circuit faults (a dead start-up device; C2's bottom plate on
+ground, which must move the model's own rejection; the core's REARM pin on ground, which must fail
+the held start-up), and all three are caught. `signoff/ldo_core.toml` judges the drawn core alone:
+DRC in the kit's KLayout deck, LVS, extraction, psrr extracted and the planted layout fault. The
+crossings of the specification's ranges (run H) were run before the restart circuitry and have not
+been run since. The whole `.ci/run` takes CI_TIME (run L). The floorplan and its matching are in
+`doc/core_layout.rst`; the restarts and the power-down mode that comes next are planned in
+`doc/modes_plan.rst`.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
 
