@@ -132,5 +132,6 @@ Results
    * - pex
      - passed
    * - psrr at 1 MHz, 60 uA, extracted
-     - 28.3 dB at worst (ss_cold, 1.5 V) and 31.1 dB at best (ff_hot, 2.2 V), against 25 dB;
-       V2's error against VIN is 3.3 to 4.0% and V1's 1.3 to 2.2%
+     - 27.13 dB at worst (ss_cold, 1.5 V) and 30.00 dB at best (ff_hot, 2.2 V), against 25 dB
+       (run K); 28.3 to 31.1 dB before the restart devices, whose terminals on V2 and V2BUF and the
+       longer wiring of V2 cost about 1.2 dB
