@@ -24,7 +24,8 @@ XDUT vin vout vref 0 skoldo
 BUT4 ut4 0 V = 4*1.380649e-23*(temper + 273.15)/1.602177e-19
 
 .control
-tran 0.5u 2550u
+* steps of at most 0.2 us: at 0.5 us the limiter switching on the start-up overshoot stopped the simulator
+tran 0.2u 2550u
 * plateau ends: 1.5 to 2.2 V at 1 uA, then 2.2 back to 1.5 V at 60 uA
 let vmax = 0
 let vmin = 10

@@ -20,16 +20,22 @@ XDUT vin vout vref 0 skoldo
 
 * the rest of the held case starts from the operating point with the bias core at zero; these node
 * sets guide it there (the output off and its gate drive at VIN), where gmin stepping alone failed
-* at tt and 2.2 V, and they are the ramp case's own operating point with VIN at zero
+* at tt and 2.2 V, and they are the ramp case's own operating point with VIN at zero. The output
+* limiter's nodes are set to its off state with no bias, as a converged run found them; without
+* them the held case's operating point failed at tt, 2.2 V and at some crossings at 2.2 V.
 .nodeset v(vout)=0 v(xdut.xcore.v1)={held*vdd} v(xdut.v2)={held*vdd} v(xdut.xcore.xbuf.alive)=0
+.nodeset v(xdut.xcore.xea.trip)={held*vdd} v(xdut.xcore.xea.tripn)=0 v(xdut.xcore.xea.tripb)={held*vdd}
+.nodeset v(xdut.xcore.xea.tref)={held*(vdd-0.25)} v(xdut.xcore.xea.ttail)=0
++ v(xdut.xcore.xea.limtop)={held*vdd} v(xdut.xcore.xea.limit)={held*(vdd-0.74)}
 
 * replica of the core resistor, to read the reference current from the voltage across it
 IREP 0 rep 25n
 XREP rep 0 0 rhigh w=0.5u l=39.85u b=17
 
 .control
-* ramp from zero
-tran 0.1u 300u
+* ramp from zero; steps of at most 0.05 us, since at 0.1 us the held case stopped the simulator
+* at a crossing (ss, 0 C, bcs passives, 2.2 V)
+tran 0.05u 300u
 meas tran vfinal find v(vout) at=300u
 meas tran vat find v(vout) at=60u
 meas tran peak_v max v(vout)
@@ -60,7 +66,7 @@ wrdata startup_ramp.txt v(vin) v(vout)
 * supply already up, bias core held at zero
 alterparam held=1
 reset
-tran 0.1u 300u
+tran 0.05u 300u
 meas tran vfinal_held find v(vout) at=300u
 meas tran vat_held find v(vout) at=60u
 meas tran held_peak_v max v(vout)

@@ -12,7 +12,7 @@
 .include ldo_pass.spice
 
 .subckt ldo_core VIN VOUT VREF FB GND NBIAS PBIAS V2 V2BUF REARM
-XEA VIN GND FB VREF V2 NBIAS kick ldo_ea
+XEA VIN GND FB VREF V2 NBIAS kick v1 VOUT ldo_ea
 XCB VIN GND VOUT V2 NBIAS PBIAS kick REARM open ldo_cbuf
 XBUF VIN GND V2BUF v1 PBIAS REARM open VOUT ldo_buf
 XFF VOUT GND v1 NBIAS ldo_ff

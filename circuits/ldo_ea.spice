@@ -1,6 +1,6 @@
 * ldo_ea: error amplifier with an HV NMOS pair and a PMOS mirror to VIN
 
-.subckt ldo_ea VIN GND INP INN OUT NBIAS KICK
+.subckt ldo_ea VIN GND INP INN OUT NBIAS KICK GATE VOUT
 
 * Filter the tail bias
 * The tail and the detector's reference both hang from tail_gate, so the bias core's start-up
@@ -52,17 +52,28 @@ Xkick_dio KICK KICK GND GND sg13_hv_nmos w=0.5u l=0.5u   $ diode at XKT's length
 
 
 * Limit the output
-* A pair of its own on half an N unit: its FB device has four units against the VREF device's five,
-* and takes more than trip's quarter unit, half its tail, once FB is 17 to 22 mV above VREF (VOUT
-* 1.234 to 1.245 V over the corners). trip then switches 32 half units into OUT, which turns the
-* pass device down whatever else pulls on OUT; lifting V1 instead did not work, because the
-* follower holds V1. In regulation trip rests at VIN and nothing flows in limit. The kick's tail
-* gave up the half unit, so the two pairs draw what the kick alone drew.
-Xtrip_tail ttail tail_gate GND GND sg13_hv_nmos w=1u l=4u   $ half an N unit
-Xtrip_det trip INP ttail GND sg13_hv_nmos w=8u l=4u ng=4    $ four units of 2u/4u: the offset is n Ut ln 1.5 and the rest systematic
-Xtrip_ref VIN INN ttail GND sg13_hv_nmos w=12u l=4u ng=6    $ six units of the same, large for matching
-Xtrip_src trip kick_p VIN VIN sg13_hv_pmos w=2u l=4u        $ a quarter P unit at the diode's length, half the tail
-Xlim_src limit kick_p VIN VIN sg13_hv_pmos w=16u l=1u       $ 32 half units, 0.4 uA, over any source-sink difference of the branch
-Xlim_sw OUT trip limit VIN sg13_hv_pmos w=1u l=1u           $ small gate, so trip moves fast; 1 um for the simulator
-
+* A pair of its own on two N units: its FB device has half the VREF device's width, and the VREF
+* side's current, mirrored onto trip, pulls trip up against the FB device, so trip falls once FB
+* is 24 to 35 mV above VREF (VOUT 1.248 to 1.269 V over the corners), clear of the loop's own error
+* under mismatch (about 5 mV sigma at FB at tt). trip drives only a stage whose 0.1 uA sink bounds
+* its current while trip hovers, and the NMOS clamp holds trip about one threshold under VIN while
+* the limiter is on, so that trip has little way to go back. While tripb is low the limiter pushes
+* into OUT the lesser of 0.17 uA and a sixtieth of the pass device's current, read by a copy of it
+* on GATE, and sinks 2.1 to 3.2 uA from VOUT. The push fades as the pass device turns down toward
+* the load, so the limiter turns it down but not off, and the loop is ready for the next step.
+* In regulation trip rests at VIN, tripn at GND and tripb at VIN: nothing flows.
+Xtrip_tail ttail tail_gate GND GND sg13_hv_nmos w=4u l=4u   $ two N units, for how fast trip moves
+Xtrip_det trip INP ttail GND sg13_hv_nmos w=6u l=4u ng=2    $ half the VREF device: the trip point is n Ut ln 2 and more
+Xtrip_ref tref INN ttail GND sg13_hv_nmos w=12u l=4u ng=2   $ large for matching
+Xtrip_pd tref tref VIN VIN sg13_hv_pmos w=2u l=4u           $ diode of the VREF side
+Xtrip_src trip tref VIN VIN sg13_hv_pmos w=2u l=4u          $ its mirror onto trip, so trip moves with the whole tail either way
+Xtrip_clamp VIN VIN trip GND sg13_hv_nmos w=0.5u l=10u      $ long and off until trip is below the stage's switching point, by its body effect
+Xstage_p tripn trip VIN VIN sg13_hv_pmos w=2u l=4u          $ switches once trip is about one threshold under VIN; at 2u/2u it stopped the simulator in some samples
+Xstage_n tripn NBIAS GND GND sg13_hv_nmos w=8u l=4u ng=2    $ four N units, 0.1 uA
+Xinv_p tripb tripn VIN VIN sg13_hv_pmos w=2u l=2u           $ inverter, switching with tripn well above mid-rail
+Xinv_n tripb tripn GND GND sg13_hv_nmos w=0.5u l=8u         $ weak, so tripn has little way to fall before the limiter lets go
+Xlim_src limtop kick_p VIN VIN sg13_hv_pmos w=8u l=1u       $ the push's ceiling, 16 half units: more fought a step that came while the limiter was on
+Xlim_copy limit GATE limtop VIN sg13_hv_pmos w=5u l=0.4u    $ half a finger of the pass device
+Xlim_sw OUT tripb limit VIN sg13_hv_pmos w=1u l=1u          $ switch; 1 um for the simulator
+Xlim_dis GND tripb VOUT VOUT sg13_hv_pmos w=1u l=2u         $ sink from VOUT, its body on VOUT
 .ends ldo_ea

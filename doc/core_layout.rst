@@ -11,7 +11,7 @@ seconds and writes ``build/gds/ldo_core.gds``, which is never committed. ``make 
 Floorplan
 ---------
 
-The core is 238.7 x 625.5 um, as ``make layout`` draws it. Its devices stand in one column of rows,
+The core is 259.5 x 628.6 um, as ``make layout`` draws it. Its devices stand in one column of rows,
 from the sink array at the bottom to the follower, the feed-forward devices and the pass device at the top. Every row has a channel of
 Metal2 tracks above it, one track a net. Each source or drain strip and each gate contact rises on a
 Metal1 stub to its net's track, so stubs and tracks of two nets never cross on one layer. Tracks reach
@@ -80,12 +80,15 @@ gate, the mirror) are kept apart from nets held to GND or VOUT, with VIN and GND
 groups. C2 is drawn with its top plate on V2 and its bottom plate on VIN, as in the schematic, so
 the VIN plate shields V2 from the substrate.
 
-The restart devices sit with their blocks. The output limiter's pair, the V2 floor (XFLOOR) and
-the gate drive limit (XAW) are in the amplifier's tail row beside V2's lane, each with its V2 or
-V2BUF terminal on the shared middle strip of two fingers; the limiter's P devices and XAW share a
-VIN n-well there, and V1's lane runs down to that row for XAW's gate. ngate's clamp follower XHLP2
-sits next to XHLP in ngate's n-well, in four parts with a tap between, for the latch-up rule's 20
-um to a well tie. REARM reaches the latch's and the buffer's re-arm switches on its own lane.
+The restart devices sit with their blocks. The V2 floor (XFLOOR) and the output limiter's switch
+are in the amplifier's tail row beside XCG, each with its V2 terminal on the shared middle strip of
+two fingers. The limiter's P mirror and first stage sit at the edge of their VIN n-well, beside its
+pair and small N devices, so that trip, tref and tripn stay short, because their wiring sets how
+fast the limiter lets go. The gate drive limit (XAW) and the limiter's copy of the pass device sit
+under V1's lane, which runs down to that row for their gates, so that V1 and V2BUF stay short. The
+limiter's sink has an n-well of its own on VOUT at the row's right end. ngate's clamp follower
+XHLP2 sits next to XHLP in ngate's n-well, in four parts with a tap between, for the latch-up rule's
+20 um to a well tie. REARM reaches the latch's and the buffer's re-arm switches on its own lane.
 
 Ports
 -----
@@ -132,6 +135,6 @@ Results
    * - pex
      - passed
    * - psrr at 1 MHz, 60 uA, extracted
-     - 27.13 dB at worst (ss_cold, 1.5 V) and 30.00 dB at best (ff_hot, 2.2 V), against 25 dB
-       (run K); 28.3 to 31.1 dB before the restart devices, whose terminals on V2 and V2BUF and the
-       longer wiring of V2 cost about 1.2 dB
+     - 26.85 dB at worst (ss_cold, 1.5 V) and 29.99 dB at best (ff_hot, 2.2 V), against 25 dB
+       (run K2); 28.3 to 31.1 dB before the restart devices, whose terminals on V2 and V2BUF and the
+       longer wiring of V2 cost about 1.2 dB, and 27.13 dB at worst before the limiter was redrawn

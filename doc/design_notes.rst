@@ -12,15 +12,56 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
+Run K2: ``signoff run signoff/skoldo.toml`` and ``signoff run signoff/ldo_core.toml``, 2026-12-25,
+with the redrawn output limiter (failures 65 to 74); extracted, and model for the model's rows.
+Verdicts: ldo_core SIGNOFF PASS (35 s); skoldo SIGNOFF OPEN (18 min on 8 cores): 25 of 27 spec
+items met, event_peak and event_error open in ``signoff/pending``, all three planted faults caught.
+Its figures are the README's table and the datasheet's electrical characteristics.
+
+Run H2: the droop bench at the crossing ss_hot, 1.5 V, ``signoff sim signoff/extra/crossings.toml
+droop --corner ss_hot --at vdd=1.5 --samples 0``, 2026-12-25, on run K2's code; extracted. Droop
+144.5 mV, overshoot 114.1 mV, dip after the release 4.4 mV, steps 10, 25 and 50 us after a
+release 114.9, 144.0 and 149.5 mV: all met, the last by 0.5 mV.
+
+Run H3: the start-up bench at every corner and crossing, ``signoff sim
+signoff/extra/crossings.toml startup --samples 0``, 2026-12-25, on run K2's code; extracted. Every
+run gave a value; the start-up peak misses 1.32 V at ss_bcs (1.358 V ramped at 2.2 V, 1.355 V held
+at 1.5 V), where the code of run K gave 1.329 and 1.325 V (``signoff/pending``).
+
+Run M2: the start-up bench with 30 mismatch samples at ss_cold, 1.5 V, and at tt, 0 C, 1.5 V (a
+scratch corner), 2026-12-25, on run K2's code; extracted. Figures in section *Start-up under
+mismatch and at 0 C (run M2)*.
+
+Run X2: the supply dip sweep again, ``make sweep``, 2026-12-25, on run K2's code; extracted. Its
+table replaces run X's in section *The supply dip sweep (run X2)*.
+
+Run W3: the datasheet's waveforms again, ``make curves``, 2026-12-25, on run K2's code; extracted,
+tt, 1.8 V. Droop 121.3 mV, overshoot 99.1 mV, dip after the release 1.5 mV, steps 10, 25 and 50 us
+after a release 113.7, 122.9 and 122.1 mV; start-up error 4.43% and peak 1.265 V; restart after 5
+us at 0 V peak 1.267 V and error 3.55%.
+
+Run R3: the model's records again, ``make records``, 2026-12-25, on run K2's code; model, with the
+extracted transistors' curves. The datasheet's curves and its rows marked run R3 are from it; the
+least extracted rejection from 1 kHz to 10 MHz is 21.6 dB (ff_hot, 1 uA, 35.5 kHz), 22.0 dB in run
+R2.
+
+Run Y2: the amplifier's block bench (``benches/blocks/ldo_ea_tb.sp``) at tt, ss_cold and ff_hot,
+2026-12-25, on run K2's code; schematic block. The limiter trips at FB 27.0, 31.4 and 29.6 mV over
+VREF, pushes 0.175, 0.173 and 0.172 uA and sinks 2.64, 2.11 and 3.17 uA. Scratch copies of its
+limiter section gave 34.7 mV at ss, 70 C, 1.5 V, 24.1 mV at ff, 0 C, 2.2 V and 28.6 mV at tt, 0 C,
+1.5 V, and at tt with 40 mismatch samples a trip point of 27.1 mV mean, 2.2 mV sigma, at least 21.6
+mV above the block's own offset.
+
 Run K: ``signoff run signoff/skoldo.toml`` and ``signoff run signoff/ldo_core.toml``, 2026-12-24,
 on commit 54a8f17 with the restart circuitry, the pending list of commit 0480686; extracted, and
 model for the model's rows. Verdicts: ldo_core SIGNOFF PASS (36 s: DRC, LVS, extraction, psrr and
 the layout fault); skoldo SIGNOFF OPEN (24 min, on a machine shared with another run): 21 of 23
 spec items met, event_peak and event_error open in ``signoff/pending``, all three planted faults
-caught. Its figures are the README's table and the restarts' figures below.
+caught. Its figures were the README's table until run K2.
 
 Run X: the supply dip sweep, ``make sweep``, 2026-12-24, on commit 0480686; extracted. Its table is
-in section *The supply dip sweep (run X)*.
+in the design notes of commit eab00ef; run X2's table replaces it in section *The supply dip sweep
+(run X2)*.
 
 Run R2: the model's records again, ``make records``, 2026-12-24, on commit 0480686; model, with the
 extracted transistors' curves. The datasheet's curves and its rows marked run R2 are from it.
@@ -554,90 +595,237 @@ then checked on the drawn core. Each figure below is from a ``signoff sim`` of t
     the four samples. This supersedes the procedures of failures 20, 32, 41 and 44, which stay
     recorded as they were.
 
-The supply dip sweep (run X)
-----------------------------
+Failures of the output limiter
+------------------------------
+
+Found with the droop bench's release and the steps that follow it, then checked with every bench.
+Each figure is from a ``signoff sim`` of the named bench on 2026-12-24 or 25, schematic unless it
+says extracted, on the code of that step.
+
+65. The limiter turned the pass device off on every full load release. It tripped at VOUT 1.234 to
+    1.245 V, below the 1.30 V that each 60 to 1 uA release reaches, and its fixed 0.4 uA lifted V2
+    and V1 to VIN; once VOUT fell back, the pair's 33 nA took tens of us to bring V2 down to the
+    pass device's threshold while VOUT coasted on the load. Extracted, at ss_cold, 1.5 V, VOUT fell
+    268 mV under its set point 90 us after the release, and a step 25 us after a release drooped
+    806 mV (the droop bench's first run with the release rows). Attempts: (1) the push made a copy
+    of the pass device's current (1/300 to 1/75): the dip fell to 16 to 26 mV, but a step 10 to 25 us
+    after a release still drooped 138 to 168 mV, because the limiter stayed on while the step pulled
+    VOUT down and its push grew with the pass device's current; (2) a sink from VOUT on the trip node
+    itself: the 25 us step improved to 111 to 118 mV and the 10 us step worsened to 127 to 141 mV,
+    since the sink's gate slowed the trip node; (3) the trip node buffered by two stages, the push
+    and the sink on their outputs: every step after a release drooped at most 1.1 mV more than the
+    step from a settled load, at tt, ss_cold and ss_hot, 1.5 V. Fix: attempt 3, with the fixes of
+    failures 66 to 74.
+
+66. With the push switched by an NMOS on tripn, the supply events at 2.2 V came back 20 to 50 mV
+    higher (1.324 V at tt, dip to 1.0 V). Cause: V2 sits near 1.43 V there, and the NMOS, its body on
+    GND, was off, so the push never flowed. Fix: a PMOS switch on tripb.
+
+67. The push as the lesser of the former 0.31 uA source and a copy of 1/30 of the pass device
+    (10u/0.4u), so that at a 10 uA load it still outweighs the current buffer's source-sink
+    difference after a dip: a step 10 us after a release drooped 132 mV at ss_cold, 1.5 V and 152 mV
+    at ss_hot, 1.5 V. Fix: a copy of 1/60 (5u/0.4u), 119 and 136 mV.
+
+68. 'Timestep too small' as VIN came back after a cycle to 0 V at ff_hot, and at the function
+    bench's release at ff_hot, 1.5 V, with the stages' devices at 1 um and less. Fix: their devices
+    at 2 to 8 um (failure 72).
+
+69. Extracted, a step 10 us after a release drooped up to 264 mV (ss_cold, 2.2 V). Cause: the
+    limiter's nets picked up wiring (trip 25 fF, tref 43 fF, the pair's tail 46 fF). With the pair's
+    P mirror and the first stage placed beside the pair (trip 15 fF, tref 23 fF) it still drooped
+    177 mV: trip had to climb from near ground to about one threshold under VIN, and the limiter let
+    go 3.5 us after VOUT fell back under its trip point. Fix: an NMOS clamp that holds trip about one
+    threshold under VIN while the limiter is on, the first stage's sink at 0.1 uA, a weak inverter
+    that switches with tripn well above mid-rail, and the push's ceiling at 0.17 uA, which fights a
+    step that comes while the limiter is on less than 0.31 uA did (146 mV at ss_cold, 2.2 V,
+    against 170 mV with the ceiling at 0.23 uA and the sink at 50 nA).
+
+70. A PMOS diode as that clamp took the pair's current before the first stage switched, and moved
+    the trip point to FB 36 to 39 mV over VREF (block bench). Fix: an NMOS diode from VIN, whose body
+    effect keeps it off until trip is under the stage's switching point (17 to 19 mV, block bench).
+
+71. With the limiter's devices placed in the amplifier's tail row, XAW moved 120 um from V1's lane,
+    V1 and V2BUF gained 35 fF of wiring to GND and VOUT, and the transistors' rejection at tt, 60 uA
+    fell to 26.9 dB (model bench). Fix: XAW and the copy of the pass device under V1's lane, 28.3 dB.
+    The VOUT well's tap also sat 27 um from the sink's active, against the 20 um of rule LU.a, until
+    VOUT's track moved down the channel.
+
+72. 'Timestep too small' in 1 to 5 of 30 mismatch samples of the function bench, in the regulation
+    bench at tt and in one supply event (extracted), with eight N units added to the pair's tail
+    while the limiter was on, for a faster release. The extra tail closed a loop through the first
+    stage that switched faster than the simulator could follow, and each sample that stopped ran
+    through with any change of the limiter. Fix: no such loop, two N units in the pair's tail at
+    all times; with the first stage at 2u/2u one sample of 30 still stopped, at 2u/4u none did.
+
+73. With the first stage at 1u/4u and its sink at 0.1 uA, the clamp at 0.5u/4u held trip above the
+    stage's switching point at ss_cold, 1.5 V, and the limiter never switched (block bench, FB up
+    to 60 mV above VREF). Fix: the clamp at 0.5u/10u and the stage at 2u/4u, trip at FB 16 to 21 mV
+    over VREF (block bench).
+
+74. 'Timestep too small' in the regulation bench at tt (at 62 us) and in sample 11 of the offset,
+    PSRR and loop benches at tt (extracted, full run of 2026-12-24 on the code of failure 73).
+    Cause: sample 11 regulates with FB 13.2 mV over VREF, the loop's own error under mismatch
+    (VOUT 1.227 V), within a few mV of its limiter's trip point; at 0.1 us steps the limiter
+    tripped in regulation, VOUT fell to 1.163 V and came back, and the cycle repeated every 60 us.
+    At tt without mismatch the start-up overshoot (1.254 V at 1.5 V) tripped the limiter, and the
+    regulation bench's 0.5 us steps stopped the simulator there; at 0.2 us it ran through. The
+    trip point's own spread is small (2.0 mV sigma at FB, block bench, 40 samples) but the loop's
+    error at FB is about 5 mV sigma (VOUT error 10.2 mV sigma, offset bench, 30 samples). Fix: the
+    FB device at half the VREF device's width, trip point 24 to 35 mV over VREF at FB (VOUT 1.248 to
+    1.269 V, run Y2), 5 sigma of the loop's error above it at tt; the regulation bench at 0.2 us
+    steps, as the datasheet asks of a user's transient. Sample 11 then settles at 1.2272 V with the
+    limiter off (offset bench, extracted).
+
+75. The held start-up's operating point failed at tt, 2.2 V (full run of 2026-12-25 before run K2),
+    and at the crossings at 2.2 V it failed or stopped the simulator about 2 us in, as REARM rose
+    (ss_hot, ff_cold, ss_bcs). Cause: with the bias core at zero the limiter's nodes carry no
+    current and float, and Newton's steps found no point. Fix: node sets for trip, tripn, tripb,
+    tref, the pair's tail, limtop and limit at the values of a converged run, and steps of at most
+    0.05 us in the start-up bench; at 0.1 us the held case at ss_bcs, 2.2 V still stopped (run H3
+    then ran all fourteen).
+
+76. With the trip point of failure 74 the start-up lands higher: the limiter no longer catches the
+    landing at 1.26 to 1.29 V, and VOUT comes down only as fast as the loop returns. At the corners
+    the start-up error rose from 3.56% to 4.46% at worst (tt, 2.2 V, run K2 against run K), and the
+    peak from 1.267 to 1.285 V; every row still holds there. At tt, 0 C, 1.5 V (a scratch corner,
+    run M2) the start-up misses 5%, 5.92% ramped and 5.83% held, where the code of run K gave 4.73%
+    and 4.51% (the same bench at 0.1 us steps), and at the crossing ss_bcs the peak rose from 1.329 to 1.358 V (run H3). Not mended:
+    a trip point low enough to catch the landing is inside the loop's error under mismatch
+    (failure 74). Listed in ``signoff/pending``.
+
+Before the limiter was redrawn, its revised plan was given with the specification alone to a
+reviewer who had no part in it, to break with concrete cases; the reviewer worked by hand and with
+single-device runs in the kit. Its cases, and what became of each:
+
+- Q1. The trip point falls with temperature and spreads with mismatch, so the limiter could act in
+  regulation, and a first stage that hovers would draw shoot-through current. The first stage is
+  starved to 0.1 uA; failure 74 then showed the mismatch case at tt, and the trip point moved up.
+  The trip point against the regulated output under mismatch at 0 and 70 C was not run.
+- Q2. A comparator on tens of nA is slow to let go once overdriven. The clamp on trip and the
+  short wiring of failure 69 answer it; a tail that grew while the limiter was on was dropped
+  (failure 72).
+- Q3. A step that comes while the limiter is on fights the loop. The rows droop_after_release_10us,
+  _25us and _50us hold it to 150 mV.
+- Q4. At a 1 uA load, VOUT creeps up in dropout and the limiter then meets the return of VIN. A
+  scratch run of the supply events at 1 uA on the schematic of attempt 3 gave peaks of 1.344 V at
+  most (1.373 V before) and errors of 5.12% at most (7.54% before); this case has no row.
+- Q5. The push was smaller than the plan stated; the figures in the netlist's comments are the
+  block bench's.
+- Q6. The switch on V2 sees up to VIN across it, so it must be sg13_hv_pmos; it is, and lv_stress
+  covers the thin-oxide devices.
+
+Found sound in that review: the start-up with the bias core at zero, the legal step of VIN, the
+inverter's levels, the sink being off in regulation, and the devices' ratings.
+
+Start-up under mismatch and at 0 C (run M2)
+-------------------------------------------
+
+The start-up bench, 10 us ramp and held start, 1 uA load, 30 mismatch samples, extracted:
+
+::
+
+    corner              ramp error > 5%   held error > 5%   peak > 1.32 V   VOUT < 0.6 V at 60 us
+    ss_cold, 1.5 V      26 of 30          25 of 30          12 (to 1.49 V)  6 ramped, 7 held
+    tt, 0 C, 1.5 V      15 of 30          16 of 30          10 (to 1.49 V)  0 ramped, 2 held
+
+Without mismatch tt, 0 C, 1.5 V misses too (5.92% ramped, 5.83% held, failure 76), and ss_cold
+meets (2.53% and 1.76%). Why some samples stay low and others peak up to 1.49 V was not
+established. CI samples mismatch at tt, 27 C alone, where every row is met. Listed in
+``signoff/pending`` (startup_mismatch_cold, startup_0c); not mended.
+
+The supply dip sweep (run X2)
+-----------------------------
 
 VIN from each corner's input end down to each level for each hold time, 5 us edges, 10 uA load
-(``make sweep``, run X, extracted). Each cell gives VOUT's peak once VIN is back and its error 50 us
-later; a star marks a miss of 1.32 V or 5%. Every run gave a value.
+(``make sweep``, run X2, extracted, with the redrawn limiter). Each cell gives VOUT's peak once VIN
+is back and its error 50 us later; a star marks a miss of 1.32 V or 5%. Every run gave a value.
+Run X, on the code of run K, missed in 51 of the 144 runs.
 
 ::
 
     ff_hot, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.209 /  0.02     1.212 /  0.02     1.208 /  0.02     1.207 /  0.02
-      1.2 V     1.213 /  0.03     1.217 /  0.03     1.214 /  0.03     1.214 /  0.03
-      1.1 V     1.237 /  0.04     1.256 /  0.04     1.272 /  0.04     1.276 /  0.03
-        1 V     1.313 /  0.03     1.349 /  0.01*    1.363 /  0.02*    1.361 /  0.03*
-      0.5 V     1.491 /  0.41*    1.491 /  2.27*    1.472 / 29.49*    1.487 /  8.63*
-        0 V     1.380 / 14.74*    1.343 / 17.65*    1.237 /  0.21     1.202 /  0.20
+      1.3 V     1.210 /  0.02     1.212 /  0.02     1.209 /  0.02     1.207 /  0.02
+      1.2 V     1.214 /  0.03     1.218 /  0.03     1.215 /  0.03     1.215 /  0.03
+      1.1 V     1.237 /  0.04     1.256 /  0.04     1.273 /  0.04     1.277 /  0.04
+        1 V     1.313 /  0.05     1.351 /  0.06*    1.364 /  0.08*    1.362 /  0.08*
+      0.5 V     1.491 /  0.33*    1.490 /  0.65*    1.472 /  4.94*    1.487 / 17.90*
+        0 V     1.394 /  3.26*    1.359 /  2.62*    1.255 /  0.28     1.222 /  0.16
 
     ff_hot, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.231 /  0.07     1.239 /  0.08     1.229 /  0.06     1.225 /  0.05
-      1.2 V     1.233 /  0.08     1.243 /  0.09     1.230 /  0.07     1.227 /  0.05
-      1.1 V     1.243 /  0.08     1.262 /  0.09     1.280 /  0.07     1.290 /  0.06
-        1 V     1.287 /  0.08     1.336 /  0.07*    1.371 /  0.12*    1.374 /  0.12*
-      0.5 V     1.682 /  0.10*    1.538 /  0.07*    1.949 / 11.55*    1.888 / 19.37*
-        0 V     1.333 /  4.58*    1.276 /  0.50     1.209 /  0.17     1.203 /  0.27
+      1.3 V     1.232 /  0.08     1.241 /  0.09     1.230 /  0.07     1.225 /  0.06
+      1.2 V     1.234 /  0.08     1.244 /  0.09     1.232 /  0.08     1.228 /  0.06
+      1.1 V     1.244 /  0.09     1.263 /  0.10     1.280 /  0.08     1.290 /  0.07
+        1 V     1.287 /  0.10     1.335 /  0.13*    1.368 /  0.14*    1.372 /  0.13*
+      0.5 V     1.903 /  0.09*    1.920 /  0.29*    2.004 /  2.86*    1.887 / 20.90*
+        0 V     1.351 /  1.12*    1.295 /  0.53     1.231 /  0.16     1.219 /  0.25
 
     ss_cold, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.202 /  0.05     1.204 /  0.13     1.215 /  0.33     1.217 /  0.09
-      1.2 V     1.211 /  0.71     1.217 /  1.18     1.250 /  3.97     1.296 /  4.60
-      1.1 V     1.210 /  0.82     1.207 /  0.44     1.288 /  7.16*    1.351 /  4.73*
-        1 V     1.211 /  0.89     1.209 /  0.59     1.292 /  7.05*    1.352 / 21.23*
-      0.5 V     1.486 / 18.99*    1.485 / 22.71*    1.434 / 19.27*    1.465 / 76.71*
-        0 V     1.357 / 12.98*    1.323 / 10.12*    1.271 /  5.65*    1.248 /  3.31
+      1.3 V     1.202 /  0.04     1.204 /  0.12     1.215 /  0.31     1.217 /  0.07
+      1.2 V     1.211 /  0.69     1.217 /  1.17     1.250 /  3.97     1.295 /  0.93
+      1.1 V     1.210 /  0.82     1.207 /  0.47     1.294 /  7.80*    1.344 /  7.13*
+        1 V     1.211 /  0.89     1.209 /  0.61     1.298 /  7.83*    1.347 / 13.08*
+      0.5 V     1.482 /  0.89*    1.480 /  5.93*    1.450 / 13.75*    1.463 / 71.79*
+        0 V     1.373 / 10.87*    1.344 / 11.97*    1.289 /  7.38*    1.265 /  5.18*
 
     ss_cold, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.209 /  0.49     1.210 /  0.60     1.217 /  1.10     1.209 /  1.36
-      1.2 V     1.201 /  0.19     1.206 /  0.09     1.238 /  2.03     1.282 /  1.85
-      1.1 V     1.200 /  0.09     1.200 /  0.04     1.283 /  6.49*    1.356 / 12.56*
-        1 V     1.200 /  0.07     1.200 /  0.14     1.287 /  7.10*    1.411 / 14.54*
-      0.5 V     1.644 / 42.02*    1.663 / 31.68*    1.530 /  2.64*    2.177 / 29.85*
-        0 V     1.304 /  8.53*    1.278 /  6.46*    1.250 /  4.01     1.242 /  2.58
+      1.3 V     1.208 /  0.50     1.210 /  0.62     1.218 /  1.17     1.209 /  1.43
+      1.2 V     1.202 /  0.22     1.206 /  0.05     1.239 /  1.92     1.284 /  1.39
+      1.1 V     1.200 /  0.12     1.200 /  0.06     1.293 /  1.93     1.346 /  6.63*
+        1 V     1.200 /  0.09     1.200 /  0.16     1.298 /  0.09     1.391 /  3.20*
+      0.5 V     1.585 /  2.36*    1.641 / 10.10*    1.569 / 24.73*    1.867 / 33.23*
+        0 V     1.325 /  5.89*    1.298 /  8.02*    1.269 /  5.80*    1.261 /  4.84
 
     tt, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.204 /  0.08     1.206 /  0.10     1.206 /  0.14     1.203 /  0.12
-      1.2 V     1.201 /  0.10     1.201 /  0.12     1.201 /  0.20     1.200 /  0.21
-      1.1 V     1.207 /  0.08     1.215 /  0.22     1.251 /  0.56     1.260 /  0.32
-        1 V     1.223 /  0.55     1.238 /  1.13     1.307 / 12.15*    1.350 / 20.19*
-      0.5 V     1.489 /  1.16*    1.489 /  0.99*    1.481 /  7.31*    1.476 / 20.20*
-        0 V     1.338 / 13.44*    1.291 /  2.68     1.223 /  1.37     1.205 /  0.20
+      1.3 V     1.204 /  0.08     1.206 /  0.11     1.206 /  0.15     1.203 /  0.13
+      1.2 V     1.201 /  0.11     1.202 /  0.13     1.201 /  0.22     1.200 /  0.23
+      1.1 V     1.207 /  0.07     1.215 /  0.20     1.252 /  0.52     1.261 /  0.33
+        1 V     1.223 /  0.52     1.238 /  1.09     1.303 /  1.36     1.342 /  3.54*
+      0.5 V     1.487 /  1.33*    1.485 /  1.01*    1.472 / 11.20*    1.467 / 22.18*
+        0 V     1.350 /  1.09*    1.306 /  0.31     1.238 /  1.71     1.217 /  0.56
 
     tt, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.215 /  0.34     1.221 /  0.42     1.231 /  0.52     1.221 /  0.36
-      1.2 V     1.212 /  0.37     1.214 /  0.46     1.209 /  0.60     1.201 /  0.49
-      1.1 V     1.201 /  0.30     1.205 /  0.31     1.237 /  0.51     1.245 /  0.77
-        1 V     1.208 /  0.10     1.222 /  0.17     1.311 /  6.24*    1.358 / 13.56*
-      0.5 V     1.664 /  1.14*    1.683 /  2.90*    1.472 /  9.03*    1.525 /  4.00*
-        0 V     1.265 /  3.33     1.242 /  2.23     1.221 /  1.09     1.214 /  0.65
+      1.3 V     1.215 /  0.35     1.221 /  0.44     1.232 /  0.55     1.222 /  0.37
+      1.2 V     1.212 /  0.38     1.215 /  0.48     1.211 /  0.63     1.201 /  0.51
+      1.1 V     1.202 /  0.32     1.207 /  0.34     1.240 /  0.59     1.247 /  0.85
+        1 V     1.209 /  0.14     1.223 /  0.12     1.310 /  0.45     1.348 /  1.51*
+      0.5 V     1.696 /  1.91*    1.790 /  4.44*    1.662 / 15.10*    1.625 / 35.32*
+        0 V     1.283 /  3.71     1.259 /  2.59     1.239 /  1.48     1.232 /  1.09
 
-    highest peak: 2.177 V at ('ss_cold', 2.2, 0.5, '100u')
-    largest error: 76.71 % at ('ss_cold', 1.5, 0.5, '100u')
-    51 of 144 runs miss 1.32 V or 5 % (marked *)
+    highest peak: 2.004 V at ('ff_hot', 2.2, 0.5, '30u')
+    largest error: 71.79 % at ('ss_cold', 1.5, 0.5, '100u')
+    49 of 144 runs miss 1.32 V or 5 % (marked *)
+    sweepdone
 
-Every dip to 1.3 and 1.2 V passes, and so do the dips to 1.0 and 1.1 V of 2 and 5 us. The families that miss, and why:
+    highest peak: 2.004 V at ('ff_hot', 2.2, 0.5, '30u')
+    largest error: 71.79 % at ('ss_cold', 1.5, 0.5, '100u')
+    49 of 144 runs miss 1.32 V or 5 % (marked *)
+
+Every dip to 1.3 and 1.2 V passes, and so do the dips to 1.0 and 1.1 V of 2 us, and of 5 us except
+at ff_hot to 1.0 V. The families that miss, and why:
 
 - **Dips to 0.5 V**, every one. At 0.5 V the bias core keeps NBIAS on its capacitor and does not
   restart when VIN returns, so REARM never rises, while V1 and V2 fall with VIN. As VIN returns, the
-  pass device is on and VOUT follows VIN (2.177 V at ss_cold, 2.2 V, 100 us). A detector of the
-  collapse powered from VOUT (failure 62) did not fire, because VOUT falls with VIN through the pass
-  device. Listed, not mended.
+  pass device is on and VOUT follows VIN (2.004 V at ff_hot, 2.2 V, 30 us; 2.177 V in run X). A
+  detector of the collapse powered from VOUT (failure 62) did not fire, because VOUT falls with VIN
+  through the pass device. Listed, not mended.
 - **Dips to 1.0 and 1.1 V of 30 and 100 us**, as event case 1: the peaks at ff_hot and the errors at
-  tt and ss_cold of the rows still open below. The CI case is the 1.0 V, 30 us dip.
-- **Cycles to 0 V of 2 and 5 us**: the source gate's slow recovery, as event case 2, which is the CI
-  case.
+  ss_cold of the rows still open below, and the 100 us dips to 1.0 V at tt. The CI case is the 1.0
+  V, 30 us dip. The redrawn limiter took tt's 30 us dip from 12.2% to 1.4%.
+- **Cycles to 0 V**: those of 2 and 5 us by the source gate's slow recovery, as event case 2, which
+  is the CI case; at ss_cold also the 30 us cycles and the 100 us cycle at 1.5 V (5.2 to 7.4%,
+  which passed in run X), a full restart whose landing the limiter no longer catches (failure 76).
 
 
 Rows still open after the restarts
 ----------------------------------
 
-**event_peak** (1.32 V). Worst 1.371 V at ff_hot, 2.2 V, dip to 1.0 V for 30 us (run K). Attempts, each in full at every corner and both
+**event_peak** (1.32 V). Worst 1.368 V at ff_hot, 2.2 V, dip to 1.0 V for 30 us (run K2; 1.371 V in run K). Attempts, each in full at every corner and both
 inputs: (1) re-arm from the bias core with the V2 floor and the gate drive limit, 1.42 V on the
 schematic at ff_hot, 2.2 V, dip to 1.0 V; (2) with the output limiter on V2 and ngate's clamp,
 1.325 V on the schematic and 1.361 V extracted; (3) floor and limit twice as wide (16u/2u, 20u/1u),
@@ -646,12 +834,14 @@ to 0.24 V/us until the pass device's gate catches up, and the only path that act
 within a microsecond is the Miller current; the limiter's comparator runs on nA and needs about a
 microsecond to switch.
 
-**event_error** (5%). Worst 17.6% at ff_hot, 1.5 V, cycle to 0 V for 5 us, and 12.1% at tt, 1.5 V, dip to 1.0 V (run K). Attempts: (1) the latch trip at half the diode's
+**event_error** (5%). Worst 12.0% at ss_cold, 1.5 V, cycle to 0 V for 5 us (run K2); run K gave 17.6% at ff_hot, 1.5 V, and 12.1% at tt, 1.5 V, which the redrawn limiter brought to 2.6% and 1.4%. Attempts: (1) the latch trip at half the diode's
 current, 3.4 to 6.7% on the schematic; (2) ngate clamped by XHLP2, up to 7.2% on the schematic and
 17% extracted; (3) the limiter's current halved to 0.2 uA, 16% extracted, and the pgate capacitor,
 15%. Cause: the branch's source gate loses 50 to 90 mV of its level in a dip and recovers over about
-30 us, so the sink leads and VOUT creeps high; where the limiter then trips, its slow release takes
-VOUT down to 0.95 to 1.1 V.
+30 us, so the sink leads and VOUT creeps high. Before the limiter was redrawn, its slow release
+then took VOUT down to 0.95 to 1.1 V; now the three misses left, all at ss_cold, stay high (1.29 to
+1.34 V at the judging time), where the limiter's push of at most 0.17 uA does not outweigh the
+sink's lead.
 
 Open points
 -----------

@@ -312,7 +312,7 @@ transconductances at ss_cold and ff_hot, the common-gate device's output conduct
 current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
 current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
 
-Review of the drawn core (D1 to D6)
+Review of the drawn core (D1 to D7)
 -----------------------------------
 
 The landed regulator was read cell by cell and run, on its extracted core, through cases that its
@@ -335,7 +335,7 @@ own benches did not run. Its faults and how each is covered:
      - re-arm from the bias core, bounded charge of the sink's gate, V2 floor, gate drive limit
        and output limiter (``doc/modes_plan.rst``)
      - own rows event_peak, event_error, startup_held, startup_held_peak; the recorded sweep
-     - held start-up 3.38% and 1.267 V at worst, line step 32.2 mV with nothing re-armed (met); event_peak 1.371 V at ff_hot, 2.2 V, dip to 1.0 V, and event_error 17.6% at ff_hot, 1.5 V, cycle to 0 V, missed and pending with three attempts (run K); the sweep in run X
+     - held start-up 3.88% and 1.285 V at worst, line step 32.6 mV with nothing re-armed (met); event_peak 1.368 V at ff_hot, 2.2 V, dip to 1.0 V, and event_error 12.0% at ss_cold, 1.5 V, cycle to 0 V, missed and pending with three attempts (run K2); the sweep in run X2
    * - D2
      - The drawn core rejects 47 to 53 dB at 1 kHz against about 70 dB on the schematic, and 20.6 dB
        at ff_hot, 1 uA, 31.6 kHz.
@@ -363,13 +363,19 @@ own benches did not run. Its faults and how each is covered:
      - blocks iq
      - every new device is off in the run state; the limiter takes half the kick detector's tail
      - iq row
-     - met: 2.396 uA at tt, 1.8 V (run K); the 4 nA over run J is the kick detector's own 1.5 units, of which the limiter's pair now takes half in saturation, where the kick's tail sat in triode
+     - met: 2.436 uA at tt, 1.8 V (run K2); the 44 nA over run J is mostly the limiter's pair, which now runs on two N units of its own
    * - D6
      - Under mismatch the AC benches reached no regulating point in 4 of 30 samples.
      - hides the main figure under mismatch
      - the AC benches take their operating point from a ramped transient of the same sample
      - own rows psrr_mismatch and pm_mismatch, 30 samples at tt
-     - met: every one of 30 samples measured, psrr 27.86 dB and pm 55.58 deg at worst (run K)
+     - met: every one of 30 samples measured, psrr 27.73 dB and pm 56.21 deg at worst (run K2)
+   * - D7
+     - A full load release tripped the limiter, turning the pass device off: 268 mV dip; a step 25 us later drooped 807 mV.
+     - blocks droop
+     - push scaled to pass current; sink on VOUT
+     - release_dip, droop_after_release rows
+     - met (run K2)
 
 Review of the modes work order (P1 to P5)
 -----------------------------------------
@@ -391,15 +397,15 @@ Review of the modes work order (P1 to P5)
      - the wake judged 60 us after PD falls; the held start-up has its own rows; the chain budgeted
        at ss_cold
      - startup_held, startup_held_peak; wake (power-down pin)
-     - met: held start-up 3.38% at 60 us and 1.267 V at worst (ss_cold, 1.5 V); the ramp start-up 3.56% (run K); the wake not built yet
+     - met: held start-up 3.88% at 60 us (tt, 2.2 V) and 1.285 V at worst (ss_cold, 1.5 V); the ramp start-up 4.46% (run K2); the wake not built yet
    * - P2
      - At ff_hot a dip to 1.0 V does not stop the bias core, so nothing re-arms and the loop returns
        wound up; a detector on the size of a drop cannot tell that dip from a legal step.
      - blocks event_peak; risks the rail on a legal step
      - every re-arm is tied to an absolute condition (the bias core starting, VOUT 0.2 V low, VOUT
-       above 1.24 V); dropout is kept from winding up by the V2 floor and the gate drive limit
+       above 1.25 V); dropout is kept from winding up by the V2 floor and the gate drive limit
      - event_peak, line_step, line_step_rearm
-     - line step 32.2 mV at worst with nothing re-armed (met); the return from a dip to 1.0 V peaks at 1.371 V at ff_hot, 2.2 V (event_peak, pending)
+     - line step 32.6 mV at worst with nothing re-armed (met); the return from a dip to 1.0 V peaks at 1.368 V at ff_hot, 2.2 V (event_peak, pending; run K2)
    * - P3
      - An open PD, or one between 0.3 and 0.9 V, is undefined, and PD sits above VIN during a dip.
      - risk to the load
@@ -411,7 +417,7 @@ Review of the modes work order (P1 to P5)
      - risk to the load
      - starting states defined by VOUT; power-down a committed event; the families swept
      - wake, pd_pulse, the recorded sweeps
-     - the supply dips swept (run X); power-down not built yet (pending)
+     - the supply dips swept (run X2); power-down not built yet (pending)
    * - P5
      - PD high for 1 ms is no long power-down at ss_cold: nodes left to leakage stay charged.
      - latent wake failure
@@ -459,7 +465,7 @@ in the kit; no whole circuit was simulated in this review.
      - blocks lv_stress in power-down
      - a third hold, XHD, keeps the follower's drain at VIN whenever V1 and V2 are held
      - lv_stress; the power-down rows
-     - XHD built; lv_stress 0.642 V at worst (run K); the power-down state not built yet
+     - XHD built; lv_stress 0.643 V at worst (run K2); the power-down state not built yet
    * - M4
      - The held start-up and the wake cannot reach 5% in 60 us at ss_cold on the plan's chain, and a
        charge of the sink's gate stopped 0.1 V high still gives 33 to 67 nA of source-sink
@@ -468,14 +474,14 @@ in the kit; no whole circuit was simulated in this review.
      - the charge stops below the sink's level on a copy of the sink; V2 is held one P diode under
        VIN so that its descent is short; the chain written as a timed budget
      - startup_held, event_peak, event_error
-     - held start-up 3.38% at worst (met, run K); event_error missed (pending)
+     - held start-up 3.88% at worst (met, run K2); event_error missed (pending)
    * - M5
      - A limiter that lifts V1 cannot hold 1.32 V: the follower holds V1 (75 uA to lift it 0.15 V),
        and a trip node on the tail less a half unit moves 0.6 V in 1 to 2 us.
      - blocks event_peak
      - the limiter lifts V2 with 0.4 uA through a small switch, on a pair of its own
      - event_peak, the recorded sweep
-     - the limiter built as stated; event_peak 1.371 V at worst (pending)
+     - the limiter built, its push since scaled to the pass device's current (D7); event_peak 1.368 V at worst (pending, run K2)
 
 Found sound in that review: the gate drive limit in the run state (15 pA at ss, 0 C and 0.13 nA at
 ss, 70 C for 1u/1u at 60 uA), the pass device's leakage in power-down (1.7 nA at ff, 2.2 V, 70 C),

@@ -92,41 +92,43 @@ output capacitor                            275 pF       250 pF       225 pF
 Agreement with the transistors
 ------------------------------
 
-PSRR at 1 MHz and 60 uA, run K, with the restart circuitry. The model is judged by the row
+PSRR at 1 MHz and 60 uA, run K2, with the restart circuitry and the redrawn output limiter. The model is judged by the row
 model_psrr (at most 3 dB), and its own prediction by model_psrr_db (at least 25 dB).
 
 =========  ==========  ===============  ==============================  ==========
 Corner     Model       Figures alone    Transistors (extracted core)    Error
 =========  ==========  ===============  ==============================  ==========
-ss_cold    27.76 dB    27.52 dB         27.13 dB                        0.63 dB
-tt         29.33 dB    29.58 dB         28.42 dB                        0.91 dB
-ff_hot     31.39 dB    32.24 dB         30.00 dB                        1.39 dB
+ss_cold    27.74 dB    27.52 dB         26.85 dB                        0.89 dB
+tt         29.31 dB    29.59 dB         28.24 dB                        1.07 dB
+ff_hot     31.38 dB    32.24 dB         29.99 dB                        1.38 dB
 =========  ==========  ===============  ==============================  ==========
 
 Before the restart circuitry (runs R and J) the errors were 0.32, 0.43 and 0.66 dB. The new devices
 on V2 and V2BUF, the limiter's switch, the V2 floor and the hold diode, carry wiring that the model's
-schematic blocks leave out (failure 47), and the transistors lost 1.4 dB more than the model.
+schematic blocks leave out (failure 47), and the transistors lost 1.4 dB more than the model. The
+limiter's redrawn devices (failure 71) took another 0.2 to 0.3 dB from the transistors at ss_cold
+and tt (run K against run K2).
 
-At 1 uA the model gives 58.0, 54.5 and 49.8 dB against the transistors' 57.5, 55.0 and 51.0 dB
-(ss_cold, tt, ff_hot; run R2).
+At 1 uA the model gives 58.0, 54.4 and 49.8 dB against the transistors' 56.6, 54.4 and 50.6 dB
+(ss_cold, tt, ff_hot; run R3).
 
 Phase margin, in degrees, at 1, 3, 10, 30 and 60 uA. The model is at the corner's own input (1.5,
-1.8 and 2.2 V, run R2); the loop bench is on the extracted transistors (run K) at 1.5 V for ss_cold
+1.8 and 2.2 V, run R3); the loop bench is on the extracted transistors (run K2) at 1.5 V for ss_cold
 and tt and at 2.2 V for ff_hot.
 
 =========  ==================================  ==================================
 Corner     Model                               Loop bench
 =========  ==================================  ==================================
-ss_cold    70.2, 80.0, 76.7, 62.8, 51.0        69.9, 80.3, 77.1, 62.9, 51.2
-tt         63.9, 78.0, 79.0, 68.2, 57.2        63.2, 78.2, 79.6, 68.4, 57.4
-ff_hot     54.5, 72.1, 80.4, 74.4, 65.6        53.2, 71.6, 81.1, 74.8, 65.8
+ss_cold    70.1, 80.0, 76.7, 62.8, 50.9        70.0, 80.4, 77.1, 63.0, 51.3
+tt         63.9, 78.0, 78.9, 68.2, 57.1        63.3, 78.3, 79.6, 68.5, 57.5
+ff_hot     54.6, 72.0, 80.4, 74.4, 65.5        53.2, 71.7, 81.2, 74.9, 65.9
 =========  ==================================  ==================================
 
-Output noise from 10 Hz to 100 kHz at 60 uA and tt is 656 uV rms in the model (run R2; 652 uV in
+Output noise from 10 Hz to 100 kHz at 60 uA and tt is 656 uV rms in the model (run R3; 652 uV in
 run R, before the restart circuitry), against 660 uV rms from ``.noise`` of the whole extracted
 circuit before the restart circuitry (run N). The current buffer's branch gives 618 uV of it, the bias core 180 uV, the amplifier
 84 uV and the divider 60 uV; the follower, the pass device and Mf give under 12 uV each. The
-model's output noise is 646, 656 and 678 uV rms at ss_cold, tt and ff_hot (run R2).
+model's output noise is 645, 656 and 677 uV rms at ss_cold, tt and ff_hot (run R3).
 
 The model also shows the divider's ratio at 1 MHz: 0.395 at tt rather than one half (the bench
 prints divider_ratio; design notes, section Open points). The divider alone gives 0.486, but the amplifier's input (0.28 pF) loads FB

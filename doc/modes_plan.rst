@@ -75,15 +75,20 @@ changed the bounded charge, the limiter and the start-up chain, and added the fo
      - VOUT minus V1 is at most 0.41 V in regulation (ss_cold, 1.5 V, 60 uA), against the HV
        PMOS threshold of 0.7 V there (15 pA in a 1u/1u device), and less at the other corners.
    * - Output limiter
-     - A device on FB in the kick detector's tail, with an offset of about 25 mV set by its W/L
-       against the VREF device, pulls a small trip node low once VOUT exceeds about 1.25 V. The
-       trip node switches a current of about 0.4 uA from PBIAS into V2, which reverses any slide of
-       V2 (a source-sink difference of up to 0.2 uA, or the pair's pull) and lifts V1 through the
-       follower. Lifting V1 directly does not work: the follower holds V1 within 70 to 90 mV per
-       decade of injected current.
-     - The trip device shares the detector's existing tail current: in regulation it takes less
-       than its half-unit source offers, the trip node rests at VIN and the switch is off. The
-       release overshoot (about 0.1 V) trips it, which only shortens the release.
+     - A pair of its own, its FB device half the VREF device's width, with the VREF side
+       mirrored onto a trip node, pulls that node low once VOUT exceeds 1.248 to 1.269 V. Through two
+       stages it then pushes into V2 the lesser of 0.17 uA and a sixtieth of the pass device's
+       current, read by a copy of the pass device, and sinks 2.1 to 3.2 uA from VOUT. The push
+       reverses a slide of V2 (a source-sink difference of the branch, or the pair's pull) and lifts
+       V1 through the follower; lifting V1 directly does not work, because the follower holds V1
+       within 70 to 90 mV per decade of injected current. While it is on, a clamp holds the trip
+       node about one threshold under VIN, so that it lets go soon after VOUT falls back under the
+       trip point.
+     - The pair takes two N units from the amplifier's filtered bias; in regulation the trip node
+       rests at VIN, and the switch and the sink are off; the trip point clears the loop's own error
+       under mismatch. On a full load release it turns the pass device down toward the light
+       load's current rather than off while the sink takes the overshoot away, so VOUT stays within
+       10 mV of its set point and the next step finds the loop ready (run K2).
    * - Faster kick
      - The kick current doubles (36 detector units on x), which halves V2's descent from VIN and
        VOUT's rise, and its end moves closer to VREF, which shortens the coast on the pair's 33 nA.
@@ -115,7 +120,7 @@ total                                      65 us       46 us
 
 A legal step from 2.2 to 1.5 V re-arms nothing, because every re-arm is tied to an absolute
 condition and none to the size of a drop: REARM needs VIN below the bias core's floor (1.3 V at
-most), the kick needs VOUT about 0.2 V low, and the limiter needs VOUT above 1.25 V, while the step
+most), the kick needs VOUT about 0.2 V low, and the limiter needs VOUT above 1.248 V, while the step
 moves VOUT by about 20 to 30 mV. ``alive`` no longer follows VIN down through its body diode, which
 today leaves it 0.52 V under VIN after the step at ss_cold.
 
@@ -184,9 +189,9 @@ because its gate stack has no current. A wake is the held start-up. Every node i
    * - pgate, kick_p
      - VIN
      - their P diodes (no current)
-   * - KICK, the limiter's trip node
-     - GND; VIN
-     - the kick's diode; the limiter's half-unit source
+   * - KICK; the limiter's trip and tripb; its tripn
+     - GND; VIN; GND
+     - the kick's diode; a PDN switch on trip, through the limiter's stages; a PDI switch on tripn
    * - Mf's gate, local, pdiode
      - GND; VOUT
      - XK and XND to GND; XPD to VOUT
@@ -199,9 +204,10 @@ Nodes inside series strings (the sink, replica, source and leak strings) follow 
 Current budget
 --------------
 
-The quiescent current is 2.392 of 2.5 uA at tt, 1.8 V (D5). Every device above is off in the run
-state: the REARM switches have their gates at GND, the floor and the gate drive limit sit in deep
-weak inversion, the limiter redistributes the detector's tail, the bounded charge's copy runs only
+The quiescent current is 2.436 of 2.5 uA at tt, 1.8 V (run K2; D5). Every device above is off in
+the run state, except the limiter's pair, which draws its two N units (about 40 nA over the 2.396
+uA of run K): the REARM switches have their gates at GND, the floor and the gate drive limit sit in
+deep weak inversion, the limiter's stages and switches carry nothing, the bounded charge's copy runs only
 while the latch is open, and the power-down devices have PDI at GND and PDN at VIN. The iq bench is
 rerun after the change; its figure must not rise by more than the devices' leakage, a few pA each.
 In power-down, the starved receiver's pull-up (about 1 nA), the pass device's leakage (1.7 nA at ff,

@@ -176,26 +176,36 @@ def plot_load_step(args):
     time = time * 1e6
     window = time >= 250
 
-    # measure droop and overshoot as the bench does
+    # measure as the bench does, each figure in its own window
     before = np.interp(300, time, vout)
     loaded = np.interp(500, time, vout)
-    stepped = (time >= 300) & (time <= 500)
-    released = time >= 500
-    low = np.argmin(np.where(stepped, vout, np.inf))
-    high = np.argmax(np.where(released, vout, -np.inf))
+
+    def lowest(start, end):
+        inside = (time >= start) & (time <= end)
+        return np.argmin(np.where(inside, vout, np.inf))
+
+    low = lowest(300, 500)
+    high = np.argmax(np.where((time >= 500) & (time <= 700), vout, -np.inf))
+    dip = lowest(505, 705)
+    steps = {"10 us": lowest(875, 1030), "25 us": lowest(1060, 1215), "50 us": lowest(1270, 1425)}
 
     figure, (current, voltage) = new_figure(2, [1, 3])
     current.plot(time[window], load[window] * 1e6, color="tab:gray")
     current.set_ylabel("Load (uA)")
-    current.set_title("Load step, 1 to 60 uA and back with 5 us edges, tt, 1.8 V")
+    current.set_title("Load steps, 1 to 60 uA and back with 5 us edges, tt, 1.8 V")
     voltage.plot(time[window], vout[window], color="black")
-    voltage.annotate(f"droop {(before - vout[low]) * 1e3:.0f} mV", (time[low], vout[low]), xytext=(10, 0),
-                     textcoords="offset points", fontsize=7, va="center")
-    voltage.annotate(f"overshoot {(vout[high] - loaded) * 1e3:.0f} mV", (time[high], vout[high]),
-                     xytext=(10, 0), textcoords="offset points", fontsize=7, va="center")
+    notes = [(low, f"droop {(before - vout[low]) * 1e3:.0f} mV"),
+             (high, f"overshoot {(vout[high] - loaded) * 1e3:.0f} mV"),
+             (dip, f"after release {(before - vout[dip]) * 1e3:.0f} mV")]
+    notes += [(index, f"{gap} after\na release\n{(before - vout[index]) * 1e3:.0f} mV")
+              for gap, index in steps.items()]
+    for index, text in notes:
+        voltage.annotate(text, (time[index], vout[index]), xytext=(6, -4), textcoords="offset points", fontsize=6,
+                         va="top")
     voltage.set_ylabel("VOUT (V)")
     voltage.set_xlabel("Time (us)")
     voltage.set_xlim(250, time[-1])
+    voltage.set_ylim(1.0, 1.35)
     for axis in (current, voltage):
         axis.grid(True, linewidth=0.3)
     footer(figure, TRANSISTORS, shown(path.parent))

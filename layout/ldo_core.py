@@ -492,10 +492,46 @@ EA_MIRROR = [
 row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_1", "ea.kick_p", "kick", "cb.run"],
     x0=LANES["V2"] - 53.3)
 
-# V2 takes the shared middle strip of two fingers in XCG, XFLOOR, Xlim_sw and XAW, next to V2's lane.
-# The output limiter's pair sits just left of XCG, so that trip stays short, and its P devices in an
-# n-well of their own on VIN at the right.
+# V2 takes the shared middle strip of two fingers in XCG, XFLOOR and Xlim_sw, next to V2's lane.
+# The output limiter's mirror and first stage sit at the edge of their VIN well beside its pair and
+# small N devices, so that trip, tref and tripn stay short: their wiring sets how fast the limiter
+# lets go. XAW and the copy of the pass device sit under V1's lane, so that V1 and V2BUF stay short.
 EA_TAIL = [
+    ("ptap1", "GND"),
+    ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
+    ("ptap1", "GND"),
+    # drawn with V2 as its drain, though V2 is its source in the schematic, for the shared strip
+    ("XFLOOR", "nmosHV", 8, 2, 2, "V2", "cb.cggate", "VIN"),
+    ("ptap1", "GND"),
+    ("gap", 3.0),
+    ("ntap1", "VIN"),
+    ("Xlim_sw", "pmosHV", 1, 1, 2, "V2", "ea.tripb", "ea.limit"),
+    ("ntap1", "VIN"),
+    ("Xinv_p", "pmosHV", 2, 2, 1, "ea.tripb", "ea.tripn", "VIN"),
+    ("Xstage_p", "pmosHV", 2, 4, 1, "ea.tripn", "ea.trip", "VIN"),
+    ("ntap1", "VIN"),
+    ("Xtrip_src", "pmosHV", 2, 4, 1, "ea.trip", "ea.tref", "VIN"),
+    ("Xtrip_pd", "pmosHV", 2, 4, 1, "ea.tref", "ea.tref", "VIN"),
+    ("ntap1", "VIN"),
+    ("gap", 3.0),
+    ("ptap1", "GND"),
+    ("Xtrip_clamp", "nmosHV", 0.5, 10, 1, "VIN", "VIN", "ea.trip"),
+    ("ptap1", "GND"),
+    ("Xinv_n", "nmosHV", 0.5, 8, 1, "ea.tripb", "ea.tripn", "GND"),
+    ("Xstage_n", "nmosHV", 8, 4, 2, "ea.tripn", "NBIAS", "GND"),
+    ("ptap1", "GND"),
+    ("Xtrip_det", "nmosHV", 6, 4, 2, "ea.trip", "FB", "ea.ttail"),
+    ("Xtrip_ref", "nmosHV", 12, 4, 2, "ea.tref", "VREF", "ea.ttail"),
+    ("Xtrip_tail", "nmosHV", 4, 4, 1, "ea.ttail", "ea.tail_gate", "GND"),
+    ("ptap1", "GND"),
+    ("gap", 3.0),
+    ("ntap1", "VIN"),
+    ("Xlim_src", "pmosHV", 8, 1, 2, "ea.limtop", "ea.kick_p", "VIN"),
+    ("Xlim_copy", "pmosHV", 5, 0.4, 1, "ea.limit", "v1", "ea.limtop"),
+    ("ntap1", "VIN"),
+    ("XAW", "pmosHV", 10, 1, 2, "V2BUF", "v1", "VOUT"),
+    ("ntap1", "VIN"),
+    ("gap", 3.0),
     ("ptap1", "GND"),
     ("Xtail", "nmosHV", 2.65, 4, 1, "ea.tail", "ea.tail_gate", "GND"),
     ("Xkick_n", "nmosHV", 1, 4, 1, "ea.kick_p", "ea.tail_gate", "GND"),
@@ -506,26 +542,15 @@ EA_TAIL = [
     ("Xkick_ref", "nmosHV", 1, 0.5, 1, "ea.kdrain", "VREF", "ea.ktail"),
     ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
     ("ptap1", "GND"),
-    ("Xtrip_tail", "nmosHV", 1, 4, 1, "ea.ttail", "ea.tail_gate", "GND"),
-    ("Xtrip_ref", "nmosHV", 12, 4, 6, "VIN", "VREF", "ea.ttail"),
-    ("Xtrip_det", "nmosHV", 8, 4, 4, "ea.trip", "FB", "ea.ttail"),
-    ("ptap1", "GND"),
-    ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
-    ("ptap1", "GND"),
-    # drawn with V2 as its drain, though V2 is its source in the schematic, for the shared strip
-    ("XFLOOR", "nmosHV", 8, 2, 2, "V2", "cb.cggate", "VIN"),
-    ("ptap1", "GND"),
     ("gap", 3.0),
-    ("ntap1", "VIN"),
-    ("Xlim_sw", "pmosHV", 1, 1, 2, "V2", "ea.trip", "ea.limit"),
-    ("XAW", "pmosHV", 10, 1, 2, "V2BUF", "v1", "VOUT"),
-    ("ntap1", "VIN"),
-    ("Xtrip_src", "pmosHV", 2, 4, 1, "ea.trip", "ea.kick_p", "VIN"),
-    ("Xlim_src", "pmosHV", 16, 1, 2, "ea.limit", "ea.kick_p", "VIN"),
-    ("ntap1", "VIN"),
+    ("ntap1", "VOUT"),
+    ("Xlim_dis", "pmosHV", 1, 2, 1, "GND", "ea.tripb", "VOUT", "VOUT"),
+    ("ntap1", "VOUT"),
 ]
-row("ea_tail", EA_TAIL, ["V2", "V2BUF", "ea.kick_p", "VIN", "v1", "GND", "cb.cggate", "cb.x", "ea.tail", "ea.tail_gate",
-                         "kick", "FB", "ea.ktail", "VREF", "ea.kdrain", "ea.ttail", "ea.trip", "ea.limit", "VOUT"],
+# VOUT's track comes early, so that the sink's well tap stays within 20 um of its active.
+row("ea_tail", EA_TAIL, ["V2", "V2BUF", "ea.kick_p", "VIN", "VOUT", "v1", "GND", "cb.cggate", "cb.x", "ea.tail",
+                         "ea.tail_gate", "kick", "FB", "ea.ktail", "VREF", "ea.kdrain", "ea.ttail", "ea.tref", "ea.trip",
+                         "ea.limit", "ea.limtop", "ea.tripn", "ea.tripb", "NBIAS"],
     x0=LANES["V2"] - 53.3)
 
 # The pair in two rows, ABBA over BAAB, with a dummy at each end and a tap between every two.

@@ -14,7 +14,7 @@ PROBES = {"ldo_cbuf": ("x",), "ldo_ff": ("gate",)}
 
 # the start-up latches and holds in their running state
 NODESETS = {"ldo_cbuf": {"sense": "vin", "run": "vin", "ncopy": "gnd", "stop": "vin"},
-            "ldo_ea": {"trip": "vin"}, "ldo_buf": {"alive": "vin"}}
+            "ldo_ea": {"trip": "vin", "tripn": "gnd", "tripb": "vin"}, "ldo_buf": {"alive": "vin"}}
 
 # nets that rest at ground in the run state and carry no signal: the re-arm lines
 GROUNDED = ("rearm", "open")

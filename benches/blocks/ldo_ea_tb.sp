@@ -44,7 +44,11 @@ Vhold hold 0 DC 0.9
 Vx x 0 0.25
 Xkick_mirror x kick 0 0 sg13_hv_nmos w=8u l=4u ng=4
 
-Xea vin_block 0 inp inn out_block nbias kick ldo_ea
+* the pass device's gate, well on, so the limiter's push reaches its ceiling; VOUT at the trip point
+Vgate gate 0 DC {vin - 0.9}
+Vvout vout 0 1.24
+
+Xea vin_block 0 inp inn out_block nbias kick gate vout ldo_ea
 
 .option method=gear noinit
 
@@ -205,13 +209,39 @@ let kick_x_regulation_na = kick_x_regulation*1e9
 print kick_x_start_na kick_diode_start_na fb_kick_90_v fb_kick_50_v fb_kick_10_v kick_fade_v
 print kick_x_regulation_na
 
+* Sweep FB up and down through the limiter's trip point, then take its push and sink while tripped
+* The push is OUT's current with FB well above the trip point less OUT's current with the limiter
+* off, both with OUT held at 0.9 V and the pass device's gate 0.9 V under VIN.
+echo "ldo_ea: output limiter"
+alter Vhold dc = 0.9
+dc Vfb 0.58 0.66 0.1m
+meas dc fb_trip_up when v(xea.tripn)=$vtop/2 rise=1
+set trip_up = "$&fb_trip_up"
+dc Vfb 0.66 0.58 -0.1m
+meas dc fb_trip_down when v(xea.tripn)=$vtop/2 fall=1
+let trip_up_mv = ($trip_up - 0.6)*1e3
+let trip_down_mv = (fb_trip_down - 0.6)*1e3
+print trip_up_mv trip_down_mv
+alter Vfb dc = 0.58
+op
+let out_now = i(Vsense)
+let vout_now = i(Vvout)
+set out_off = "$&out_now"
+set vout_off = "$&vout_now"
+alter Vfb dc = 0.66
+op
+let push_na = ($out_off - i(Vsense))*1e9
+let sink_ua = ($vout_off - i(Vvout))*1e6
+print push_na sink_ua
+alter Vfb dc = 0.6
+
 * Sweep the stress states at 2.2 V
 * The block holds only HV devices. Every device has a terminal on GND or VIN, so the widest node
 * spread of each state bounds every terminal pair.
 echo "ldo_ea: stress states at 2.2 V"
 alter Vvin dc = 2.2
 set worst = 0
-set nodes = ( vin_block inp inn out_block nbias kick xea.tail xea.tail_gate xea.mirror xea.diode_1 xea.source_1 xea.kick_p )
+set nodes = ( vin_block inp inn out_block nbias kick gate vout xea.tail xea.tail_gate xea.mirror xea.diode_1 xea.source_1 xea.kick_p xea.ttail xea.trip xea.tref xea.tripn xea.tripb xea.limtop xea.limit )
 foreach state 1 2 3 4 5
   if $state eq 1
     alter Rhold = 1e15
