@@ -18,6 +18,11 @@ Verdicts: ldo_core SIGNOFF PASS (35 s); skoldo SIGNOFF OPEN (18 min on 8 cores):
 items met, event_peak and event_error open in ``signoff/pending``, all three planted faults caught.
 Its figures are the README's table and the datasheet's electrical characteristics.
 
+Run J2: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-25 (17 min 49 s on 8 cores), on
+commit 0bb21af, run K2's code; extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF
+PASS; skoldo SIGNOFF OPEN, 25 of 27 spec items met, the two event rows open, all three faults
+caught; 109 tests passed.
+
 Run H2: the droop bench at the crossing ss_hot, 1.5 V, ``signoff sim signoff/extra/crossings.toml
 droop --corner ss_hot --at vdd=1.5 --samples 0``, 2026-12-25, on run K2's code; extracted. Droop
 144.5 mV, overshoot 114.1 mV, dip after the release 4.4 mV, steps 10, 25 and 50 us after a

@@ -94,8 +94,8 @@ crossings of the specification's ranges, only the start-up at all four and the d
 V were run on this code (runs H3 and H2): the droop rows hold there, and the start-up peak misses
 1.32 V at ss_bcs; the others were last run before the restart circuitry (run H). At tt, 0 C the
 start-up misses 5 %, and under mismatch at ss_cold most start-ups miss (run M2); these stand in
-`signoff/pending` too. Run K2's two `signoff run` commands took 19 minutes on 8 cores, which is most
-of what `.ci/run` takes. The floorplan and its matching are in `doc/core_layout.rst`; the restarts
+`signoff/pending` too. The whole `.ci/run` took 18 minutes on 8 cores on a clean clone with an
+empty HOME (run J2). The floorplan and its matching are in `doc/core_layout.rst`; the restarts
 and the power-down mode that comes next are planned in `doc/modes_plan.rst`.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
