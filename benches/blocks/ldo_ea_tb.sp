@@ -44,7 +44,8 @@ Vhold hold 0 DC 0.9
 Vx x 0 0.25
 Xkick_mirror x kick 0 0 sg13_hv_nmos w=8u l=4u ng=4
 
-* the pass device's gate, well on, so the limiter's push reaches its ceiling; VOUT at the trip point
+* the pass device's gate, well on, so the limiter's push reaches its ceiling; VOUT at 1.24 V, just
+* under the trip point, where the sink is taken
 Vgate gate 0 DC {vin - 0.9}
 Vvout vout 0 1.24
 
