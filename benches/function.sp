@@ -16,7 +16,9 @@ ILOAD vout 0 pwl(0 0 10u 1u 300u 1u 305u 60u 600u 60u 605u 1u)
 XDUT vin vout vref 0 skoldo
 
 .control
-tran 0.2u 900u
+* steps of at most 0.1 us: at 0.2 us one mismatch sample stopped the simulator as the output
+* limiter switched on the release (design notes, failure 78)
+tran 0.1u 900u
 meas tran vout_v find v(vout) at=300u
 meas tran vout_v find v(vout) at=600u
 meas tran vout_v find v(vout) at=900u

@@ -23,8 +23,12 @@ XRL7 l6 l7 GND rhigh w=0.5u l=231.6u          $ 7 of 8
 XRL8 l7 GND GND rhigh w=0.5u l=231.6u         $ 8 of 8
 
 * shunt plates, top plate on FB
-* The upper plate is larger than the lower one to make up for the strings' own capacitance to the substrate,
-* which otherwise pulls the ratio below one half above a few tens of kHz.
+* FB also carries the strings' own capacitance to the substrate and the amplifier's 0.28 pF, so the
+* lower plate is smaller than the upper one. With the lower plate at 0.5 pF the ratio fell to 0.39
+* above the strings' corner, FB lagged VOUT by tens of mV on the start-up's landing and VOUT
+* overshot past 5 % at the typical process at 0 C. With the ratio made flat (0.2 pF below) the
+* detector's kick let go earlier and the held start-up at ss_cold came in late (design notes,
+* failure 77).
 XCU FB VOUT cap_cmim w=20u l=20u              $ about 0.6 pF across the upper string
-XCL FB GND cap_cmim w=18.3u l=18.3u           $ about 0.5 pF across the lower string; smaller, because FB carries the strings' and the pair's capacitance to ground
+XCL FB GND cap_cmim w=15u l=15u               $ about 0.34 pF: a ratio of 0.47 at 30 kHz and 0.44 from 100 kHz to 1 MHz (tt, 0.28 pF on FB)
 .ends

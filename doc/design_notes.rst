@@ -12,11 +12,48 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
+Run K3: ``signoff run signoff/ldo_core.toml`` and ``signoff run signoff/skoldo.toml``, 2026-12-25,
+with the divider's lower plate at 0.34 pF (failure 77) and the function bench at 0.1 us steps
+(failure 78); extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF PASS (38 s);
+skoldo SIGNOFF FAIL (20 min on 8 cores), only because ``signoff/pending`` still listed
+startup_tt_0c and startup_held_tt_0c, which were met, and signoff fails a pending row with nothing
+under it; they were taken out after the run. Of the 29 spec rows 27 were met, event_peak and
+event_error open in ``signoff/pending``; all three planted faults caught. Its figures are the
+README's table and the datasheet's electrical characteristics.
+
+Run H4: the start-up bench at the four crossings, ``signoff sim signoff/extra/crossings.toml startup
+--corner ss_hot,ff_cold,ss_bcs,ff_wcs --samples 0``, 2026-12-25, on run K3's circuit; extracted.
+Every run gave a value and every start-up row is met: error 1.40% ramped and 2.27% held at worst
+(ss_bcs, 2.2 V), peak 1.313 V (ss_bcs, 1.5 V). The 0 C rows also ran each crossing at 0 C; the
+worst of those is 4.79% held at ff, wcs passives, 0 C, 1.5 V.
+
+Run H5: the droop bench at the crossing ss_hot, ``signoff sim signoff/extra/crossings.toml droop
+--corner ss_hot --samples 0``, 2026-12-25, on run K3's circuit; extracted. At 1.5 V: droop 143.4
+mV, overshoot 112.9 mV, dip after the release 3.5 mV, steps 10, 25 and 50 us after a release
+113.4, 141.5 and 147.8 mV; at 2.2 V at most 144.4 mV. All met.
+
+Run M3: the start-up bench with 30 mismatch samples at ss_cold, 1.5 V, at tt, 0 C, 1.5 V and at
+tt, 1.5 and 2.2 V (``signoff sim`` of a scratch configuration that adds sampled start-up rows to
+``signoff/skoldo.toml``), 2026-12-25, on run K3's circuit, and at tt on the divider of run K2 for
+the comparison; extracted. Figures in section *Start-up under mismatch (runs M2 and M3)*.
+
+Run X3: the supply dip sweep again, ``make sweep``, 2026-12-25, on run K3's circuit; extracted.
+Its table is in section *The supply dip sweep (run X3)*: 44 of 144 runs miss.
+
+Run R4: the model's records again, ``make records``, 2026-12-25, on run K3's circuit; model, with
+the extracted transistors' curves. The datasheet's curves and its rows marked run R4 are from it;
+the least extracted rejection from 1 kHz to 10 MHz is 21.7 dB (ff_hot, 1 uA, 35.5 kHz).
+
+Run W4: the datasheet's waveforms again, ``make curves``, 2026-12-25, on run K3's circuit;
+extracted, tt, 1.8 V. Droop 120.2 mV, overshoot 98.1 mV, dip after the release 1.1 mV, steps 10,
+25 and 50 us after a release 108.8, 120.6 and 121.1 mV; start-up error 1.78% and peak 1.226 V;
+restart after 5 us at 0 V peak 1.235 V and error 2.33%.
+
 Run K2: ``signoff run signoff/skoldo.toml`` and ``signoff run signoff/ldo_core.toml``, 2026-12-25,
 with the redrawn output limiter (failures 65 to 74); extracted, and model for the model's rows.
 Verdicts: ldo_core SIGNOFF PASS (35 s); skoldo SIGNOFF OPEN (18 min on 8 cores): 25 of 27 spec
 items met, event_peak and event_error open in ``signoff/pending``, all three planted faults caught.
-Its figures are the README's table and the datasheet's electrical characteristics.
+Its figures were the README's table and the datasheet's electrical characteristics until run K3.
 
 Run J2: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-25 (17 min 49 s on 8 cores), on
 commit 0bb21af, run K2's code; extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF
@@ -35,10 +72,10 @@ at 1.5 V), where the code of run K gave 1.329 and 1.325 V (``signoff/pending``).
 
 Run M2: the start-up bench with 30 mismatch samples at ss_cold, 1.5 V, and at tt, 0 C, 1.5 V (a
 scratch corner), 2026-12-25, on run K2's code; extracted. Figures in section *Start-up under
-mismatch and at 0 C (run M2)*.
+mismatch (runs M2 and M3)*.
 
 Run X2: the supply dip sweep again, ``make sweep``, 2026-12-25, on run K2's code; extracted. Its
-table replaces run X's in section *The supply dip sweep (run X2)*.
+table is in the design notes of commit b27e379; run X3's replaces it.
 
 Run W3: the datasheet's waveforms again, ``make curves``, 2026-12-25, on run K2's code; extracted,
 tt, 1.8 V. Droop 121.3 mV, overshoot 99.1 mV, dip after the release 1.5 mV, steps 10, 25 and 50 us
@@ -65,8 +102,8 @@ spec items met, event_peak and event_error open in ``signoff/pending``, all thre
 caught. Its figures were the README's table until run K2.
 
 Run X: the supply dip sweep, ``make sweep``, 2026-12-24, on commit 0480686; extracted. Its table is
-in the design notes of commit eab00ef; run X2's table replaces it in section *The supply dip sweep
-(run X2)*.
+in the design notes of commit eab00ef; run X3's table replaces it in section *The supply dip sweep
+(run X3)*.
 
 Run R2: the model's records again, ``make records``, 2026-12-24, on commit 0480686; model, with the
 extracted transistors' curves. The datasheet's curves and its rows marked run R2 are from it.
@@ -696,7 +733,8 @@ says extracted, on the code of that step.
     run M2) the start-up misses 5%, 5.92% ramped and 5.83% held, where the code of run K gave 4.73%
     and 4.51% (the same bench at 0.1 us steps), and at the crossing ss_bcs the peak rose from 1.329 to 1.358 V (run H3). Not mended:
     a trip point low enough to catch the landing is inside the loop's error under mismatch
-    (failure 74). Listed in ``signoff/pending``.
+    (failure 74). Listed in ``signoff/pending`` until failure 77 found the landing's cause in the
+    divider and mended it there.
 
 Before the limiter was redrawn, its revised plan was given with the specification alone to a
 reviewer who had no part in it, to break with concrete cases; the reviewer worked by hand and with
@@ -722,115 +760,150 @@ single-device runs in the kit. Its cases, and what became of each:
 Found sound in that review: the start-up with the bias core at zero, the legal step of VIN, the
 inverter's levels, the sink being off in regulation, and the devices' ratings.
 
-Start-up under mismatch and at 0 C (run M2)
--------------------------------------------
+The start-up at 0 C and the divider
+-----------------------------------
 
-The start-up bench, 10 us ramp and held start, 1 uA load, 30 mismatch samples, extracted:
+Found with the rows startup_tt_0c and startup_held_tt_0c (the start-up bench at tt, 0 C, both
+inputs), then checked with every bench. Figures are extracted, from ``signoff sim`` of the named
+bench on 2026-12-25 unless a run is named.
+
+77. The start-up at tt, 0 C missed 5%: 5.92% at 1.5 V and 6.39% at 2.2 V ramped, 5.83% and 5.81%
+    held. Cause: above the strings' corner the divider's ratio fell to 0.39 (lower plate 0.5 pF,
+    with the amplifier's 0.28 pF and the strings' own capacitance also on FB), so FB trailed half of
+    VOUT by several us. On the landing FB read 10 mV under VREF with VOUT already at 1.256 V; the
+    loop went on charging VOUT to 1.275 V, and FB peaked 29 mV over VREF 6 us after VOUT did, under
+    the output limiter's trip point, so only the 1 uA load and the divider brought VOUT down
+    (failure 76). Attempts: (1) the lower plate at 0.2 pF, ratio 0.49 at 1 MHz: 0.98% and 1.12% at
+    tt, 0 C and a peak of 1.217 V at worst, but with FB no longer late the detector's kick let go
+    earlier, and the held start-up at ss_cold, 1.5 V reached only 1.131 V at 60 us, 5.79%; (2)
+    scratch runs with the lower plate 13, 14, 15 and 16 um square gave 4.97, 4.36, 3.75 and 3.13%
+    for that held start-up against 1.95, 2.63, 3.38 and 4.20% ramped at tt, 0 C, 2.2 V; (3) 15 um,
+    0.34 pF, ratio 0.435 at 1 MHz at tt (run K3's model bench). Fix: attempt 3. In run K3 the
+    start-up at tt, 0 C gives 3.11 and 3.38% ramped, 2.99 and 2.95% held; at the corners 1.82% and
+    1.246 V at worst (4.46% and 1.285 V in run K2); at the crossings every start-up row is met and
+    the peak at ss_bcs is 1.313 V (run H4; 1.358 V in run H3). The loop lost nothing: phase margin
+    51.22 deg and rejection 26.85 dB at worst (run K3), and the droop fell to 123.4 mV (124.1 mV).
+
+78. 'Timestep too small' in sample 16 of the function bench at tt (run of 2026-12-25 before run K3,
+    on the code of failure 77), at 610 us, as the output limiter switched on the release. The same
+    sample at steps of at most 0.25, 0.1 and 0.05 us ran through, with VOUT the same within 0.01
+    mV at each reading. Fix: the function bench at steps of at most 0.1 us; its 30 samples at each of
+    tt, ss_cold and ff_hot then ran through (270 values).
+
+Start-up under mismatch (runs M2 and M3)
+----------------------------------------
+
+The start-up bench, 10 us ramp and held start, 1 uA load, 30 mismatch samples, extracted. Run M3
+is on run K3's circuit; run M2, on run K2's, is kept for the comparison. A peak is counted once per
+sample, ramped or held.
 
 ::
 
-    corner              ramp error > 5%   held error > 5%   peak > 1.32 V   VOUT < 0.6 V at 60 us
-    ss_cold, 1.5 V      26 of 30          25 of 30          12 (to 1.49 V)  6 ramped, 7 held
-    tt, 0 C, 1.5 V      15 of 30          16 of 30          10 (to 1.49 V)  0 ramped, 2 held
+    run  corner              ramp error > 5%   held error > 5%   peak > 1.32 V   VOUT < 0.6 V at 60 us
+    M3   ss_cold, 1.5 V      20 of 30          18 of 30          6 (to 1.43 V)   6 ramped, 7 held
+    M3   tt, 0 C, 1.5 V      6 of 30           8 of 30           3 (to 1.42 V)   0 ramped, 2 held
+    M3   tt, 1.5 and 2.2 V   7 of 60           10 of 60          6 (to 1.38 V)   none
+    M2   ss_cold, 1.5 V      26 of 30          25 of 30          12 (to 1.49 V)  6 ramped, 7 held
+    M2   tt, 0 C, 1.5 V      15 of 30          16 of 30          10 (to 1.49 V)  0 ramped, 2 held
 
-Without mismatch tt, 0 C, 1.5 V misses too (5.92% ramped, 5.83% held, failure 76), and ss_cold
-meets (2.53% and 1.76%). Why some samples stay low and others peak up to 1.49 V was not
-established. CI samples mismatch at tt, 27 C alone, where every row is met. Listed in
-``signoff/pending`` (startup_mismatch_cold, startup_0c); not mended.
+Without mismatch every one of these cases meets 5% and 1.32 V (run K3). At tt, 27 C the same
+samples on the divider of run K2 gave 14 and 13 of 58 and 16 peaks (to 1.46 V), and two samples at
+2.2 V found no operating point; the start-up under mismatch at tt, 27 C had not been run before run
+M3. Why some samples stay low and others peak was not established. CI samples mismatch for the
+function, phase margin and rejection rows, at tt, 27 C; the start-up rows run without mismatch.
+Listed in ``signoff/pending`` (startup_mismatch); not mended.
 
-The supply dip sweep (run X2)
+The supply dip sweep (run X3)
 -----------------------------
 
 VIN from each corner's input end down to each level for each hold time, 5 us edges, 10 uA load
-(``make sweep``, run X2, extracted, with the redrawn limiter). Each cell gives VOUT's peak once VIN
-is back and its error 50 us later; a star marks a miss of 1.32 V or 5%. Every run gave a value.
-Run X, on the code of run K, missed in 51 of the 144 runs.
+(``make sweep``, run X3, extracted, on run K3's circuit). Each cell gives VOUT's peak once VIN is
+back and its error 50 us later; a star marks a miss of 1.32 V or 5%. Every run gave a value. Run
+X2, on run K2's code, missed in 49 of the 144 runs: the 2 us cycles to 0 V at ff_hot, 2.2 V and at
+tt, 1.5 V and the 30 and 100 us cycles to 0 V at ss_cold no longer miss, and no run misses that
+passed in run X2.
 
 ::
 
     ff_hot, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.210 /  0.02     1.212 /  0.02     1.209 /  0.02     1.207 /  0.02
-      1.2 V     1.214 /  0.03     1.218 /  0.03     1.215 /  0.03     1.215 /  0.03
-      1.1 V     1.237 /  0.04     1.256 /  0.04     1.273 /  0.04     1.277 /  0.04
-        1 V     1.313 /  0.05     1.351 /  0.06*    1.364 /  0.08*    1.362 /  0.08*
-      0.5 V     1.491 /  0.33*    1.490 /  0.65*    1.472 /  4.94*    1.487 / 17.90*
-        0 V     1.394 /  3.26*    1.359 /  2.62*    1.255 /  0.28     1.222 /  0.16
+      1.3 V     1.210 /  0.02     1.212 /  0.03     1.209 /  0.03     1.207 /  0.03
+      1.2 V     1.213 /  0.03     1.217 /  0.04     1.214 /  0.04     1.213 /  0.04
+      1.1 V     1.235 /  0.04     1.253 /  0.05     1.269 /  0.05     1.273 /  0.05
+        1 V     1.308 /  0.05     1.343 /  0.06*    1.355 /  0.08*    1.353 /  0.09*
+      0.5 V     1.489 /  0.39*    1.487 /  0.71*    1.470 /  5.38*    1.487 / 17.91*
+        0 V     1.367 /  3.44*    1.332 /  2.72*    1.223 /  0.29     1.202 /  0.17
 
     ff_hot, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.232 /  0.08     1.241 /  0.09     1.230 /  0.07     1.225 /  0.06
-      1.2 V     1.234 /  0.08     1.244 /  0.09     1.232 /  0.08     1.228 /  0.06
-      1.1 V     1.244 /  0.09     1.263 /  0.10     1.280 /  0.08     1.290 /  0.07
-        1 V     1.287 /  0.10     1.335 /  0.13*    1.368 /  0.14*    1.372 /  0.13*
-      0.5 V     1.903 /  0.09*    1.920 /  0.29*    2.004 /  2.86*    1.887 / 20.90*
-        0 V     1.351 /  1.12*    1.295 /  0.53     1.231 /  0.16     1.219 /  0.25
+      1.3 V     1.231 /  0.08     1.239 /  0.10     1.230 /  0.09     1.225 /  0.08
+      1.2 V     1.233 /  0.09     1.242 /  0.11     1.231 /  0.10     1.226 /  0.08
+      1.1 V     1.242 /  0.10     1.260 /  0.12     1.276 /  0.10     1.286 /  0.09
+        1 V     1.283 /  0.11     1.327 /  0.14*    1.357 /  0.15*    1.361 /  0.15*
+      0.5 V     1.888 /  0.09*    1.905 /  0.19*    1.960 /  1.74*    1.880 / 20.73*
+        0 V     1.319 /  1.11     1.261 /  0.59     1.203 /  0.16     1.203 /  0.27
 
     ss_cold, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.202 /  0.04     1.204 /  0.12     1.215 /  0.31     1.217 /  0.07
-      1.2 V     1.211 /  0.69     1.217 /  1.17     1.250 /  3.97     1.295 /  0.93
-      1.1 V     1.210 /  0.82     1.207 /  0.47     1.294 /  7.80*    1.344 /  7.13*
-        1 V     1.211 /  0.89     1.209 /  0.61     1.298 /  7.83*    1.347 / 13.08*
-      0.5 V     1.482 /  0.89*    1.480 /  5.93*    1.450 / 13.75*    1.463 / 71.79*
-        0 V     1.373 / 10.87*    1.344 / 11.97*    1.289 /  7.38*    1.265 /  5.18*
+      1.3 V     1.202 /  0.04     1.204 /  0.12     1.215 /  0.31     1.217 /  0.08
+      1.2 V     1.210 /  0.65     1.216 /  1.09     1.247 /  3.76     1.292 /  1.36
+      1.1 V     1.208 /  0.68     1.205 /  0.26     1.284 /  6.88*    1.336 /  6.32*
+        1 V     1.209 /  0.71     1.207 /  0.39     1.287 /  6.74*    1.338 / 13.51*
+      0.5 V     1.476 /  0.02*    1.474 /  5.97*    1.435 / 13.57*    1.460 / 71.77*
+        0 V     1.338 /  9.89*    1.310 /  9.02*    1.254 /  4.21     1.229 /  1.75
 
     ss_cold, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.208 /  0.50     1.210 /  0.62     1.218 /  1.17     1.209 /  1.43
-      1.2 V     1.202 /  0.22     1.206 /  0.05     1.239 /  1.92     1.284 /  1.39
-      1.1 V     1.200 /  0.12     1.200 /  0.06     1.293 /  1.93     1.346 /  6.63*
-        1 V     1.200 /  0.09     1.200 /  0.16     1.298 /  0.09     1.391 /  3.20*
-      0.5 V     1.585 /  2.36*    1.641 / 10.10*    1.569 / 24.73*    1.867 / 33.23*
-        0 V     1.325 /  5.89*    1.298 /  8.02*    1.269 /  5.80*    1.261 /  4.84
+      1.3 V     1.208 /  0.49     1.209 /  0.60     1.218 /  1.13     1.209 /  1.40
+      1.2 V     1.202 /  0.22     1.205 /  0.03     1.237 /  1.81     1.281 /  0.95
+      1.1 V     1.200 /  0.18     1.200 /  0.20     1.281 /  0.22     1.337 /  6.30*
+        1 V     1.200 /  0.19     1.200 /  0.33     1.284 /  2.23     1.369 /  1.71*
+      0.5 V     1.568 /  2.76*    1.623 /  8.97*    1.525 / 22.60*    1.780 / 30.05*
+        0 V     1.289 /  7.42*    1.263 /  5.25*    1.230 /  2.41     1.221 /  1.26
 
     tt, 1.5 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.204 /  0.08     1.206 /  0.11     1.206 /  0.15     1.203 /  0.13
-      1.2 V     1.201 /  0.11     1.202 /  0.13     1.201 /  0.22     1.200 /  0.23
-      1.1 V     1.207 /  0.07     1.215 /  0.20     1.252 /  0.52     1.261 /  0.33
-        1 V     1.223 /  0.52     1.238 /  1.09     1.303 /  1.36     1.342 /  3.54*
-      0.5 V     1.487 /  1.33*    1.485 /  1.01*    1.472 / 11.20*    1.467 / 22.18*
-        0 V     1.350 /  1.09*    1.306 /  0.31     1.238 /  1.71     1.217 /  0.56
+      1.3 V     1.204 /  0.08     1.206 /  0.11     1.206 /  0.16     1.203 /  0.13
+      1.2 V     1.201 /  0.11     1.201 /  0.13     1.200 /  0.22     1.200 /  0.23
+      1.1 V     1.206 /  0.06     1.213 /  0.19     1.249 /  0.55     1.258 /  0.38
+        1 V     1.221 /  0.51     1.235 /  1.06     1.298 /  1.68     1.334 /  4.08*
+      0.5 V     1.483 /  1.73*    1.481 /  1.61*    1.471 / 11.24*    1.466 / 22.12*
+        0 V     1.319 /  1.41     1.274 /  4.57     1.209 /  0.58     1.205 /  0.78
 
     tt, 2.2 V: peak V / error % 50 us after VIN is back
     level                   2 us               5 us              30 us             100 us
-      1.3 V     1.215 /  0.35     1.221 /  0.44     1.232 /  0.55     1.222 /  0.37
-      1.2 V     1.212 /  0.38     1.215 /  0.48     1.211 /  0.63     1.201 /  0.51
-      1.1 V     1.202 /  0.32     1.207 /  0.34     1.240 /  0.59     1.247 /  0.85
-        1 V     1.209 /  0.14     1.223 /  0.12     1.310 /  0.45     1.348 /  1.51*
-      0.5 V     1.696 /  1.91*    1.790 /  4.44*    1.662 / 15.10*    1.625 / 35.32*
-        0 V     1.283 /  3.71     1.259 /  2.59     1.239 /  1.48     1.232 /  1.09
+      1.3 V     1.215 /  0.35     1.220 /  0.44     1.232 /  0.58     1.221 /  0.41
+      1.2 V     1.212 /  0.38     1.214 /  0.48     1.210 /  0.66     1.201 /  0.55
+      1.1 V     1.201 /  0.32     1.205 /  0.34     1.236 /  0.55     1.243 /  0.80
+        1 V     1.207 /  0.14     1.220 /  0.12     1.303 /  0.64     1.339 /  1.80*
+      0.5 V     1.679 /  1.05*    1.773 /  3.13*    1.636 / 13.60*    1.611 / 34.18*
+        0 V     1.249 /  2.78     1.225 /  1.55     1.207 /  0.13     1.205 /  0.47
 
-    highest peak: 2.004 V at ('ff_hot', 2.2, 0.5, '30u')
-    largest error: 71.79 % at ('ss_cold', 1.5, 0.5, '100u')
-    49 of 144 runs miss 1.32 V or 5 % (marked *)
-    sweepdone
-
-    highest peak: 2.004 V at ('ff_hot', 2.2, 0.5, '30u')
-    largest error: 71.79 % at ('ss_cold', 1.5, 0.5, '100u')
-    49 of 144 runs miss 1.32 V or 5 % (marked *)
+    highest peak: 1.960 V at ('ff_hot', 2.2, 0.5, '30u')
+    largest error: 71.77 % at ('ss_cold', 1.5, 0.5, '100u')
+    44 of 144 runs miss 1.32 V or 5 % (marked *)
 
 Every dip to 1.3 and 1.2 V passes, and so do the dips to 1.0 and 1.1 V of 2 us, and of 5 us except
 at ff_hot to 1.0 V. The families that miss, and why:
 
 - **Dips to 0.5 V**, every one. At 0.5 V the bias core keeps NBIAS on its capacitor and does not
   restart when VIN returns, so REARM never rises, while V1 and V2 fall with VIN. As VIN returns, the
-  pass device is on and VOUT follows VIN (2.004 V at ff_hot, 2.2 V, 30 us; 2.177 V in run X). A
+  pass device is on and VOUT follows VIN (1.960 V at ff_hot, 2.2 V, 30 us; 2.177 V in run X). A
   detector of the collapse powered from VOUT (failure 62) did not fire, because VOUT falls with VIN
   through the pass device. Listed, not mended.
 - **Dips to 1.0 and 1.1 V of 30 and 100 us**, as event case 1: the peaks at ff_hot and the errors at
-  ss_cold of the rows still open below, and the 100 us dips to 1.0 V at tt. The CI case is the 1.0
+  ss_cold of the rows still open below, the 100 us peaks at ss_cold, 2.2 V (1.337 and 1.369 V), and
+  the 100 us dips to 1.0 V at tt. The CI case is the 1.0
   V, 30 us dip. The redrawn limiter took tt's 30 us dip from 12.2% to 1.4%.
-- **Cycles to 0 V**: those of 2 and 5 us by the source gate's slow recovery, as event case 2, which
-  is the CI case; at ss_cold also the 30 us cycles and the 100 us cycle at 1.5 V (5.2 to 7.4%,
-  which passed in run X), a full restart whose landing the limiter no longer catches (failure 76).
+- **Cycles to 0 V of 2 and 5 us**, by the source gate's slow recovery, as event case 2, which is
+  the CI case: at ff_hot, 1.5 V and at ss_cold. The longer cycles to 0 V, full restarts, all pass
+  since the divider follows VOUT on the landing (failure 77).
 
 
 Rows still open after the restarts
 ----------------------------------
 
-**event_peak** (1.32 V). Worst 1.368 V at ff_hot, 2.2 V, dip to 1.0 V for 30 us (run K2; 1.371 V in run K). Attempts, each in full at every corner and both
+**event_peak** (1.32 V). Worst 1.357 V at ff_hot, 2.2 V, dip to 1.0 V for 30 us (run K3; 1.368 V in run K2, 1.371 V in run K). Attempts, each in full at every corner and both
 inputs: (1) re-arm from the bias core with the V2 floor and the gate drive limit, 1.42 V on the
 schematic at ff_hot, 2.2 V, dip to 1.0 V; (2) with the output limiter on V2 and ngate's clamp,
 1.325 V on the schematic and 1.361 V extracted; (3) floor and limit twice as wide (16u/2u, 20u/1u),
@@ -839,13 +912,13 @@ to 0.24 V/us until the pass device's gate catches up, and the only path that act
 within a microsecond is the Miller current; the limiter's comparator runs on nA and needs about a
 microsecond to switch.
 
-**event_error** (5%). Worst 12.0% at ss_cold, 1.5 V, cycle to 0 V for 5 us (run K2); run K gave 17.6% at ff_hot, 1.5 V, and 12.1% at tt, 1.5 V, which the redrawn limiter brought to 2.6% and 1.4%. Attempts: (1) the latch trip at half the diode's
+**event_error** (5%). Worst 9.0% at ss_cold, 1.5 V, cycle to 0 V for 5 us (run K3; 12.0% in run K2); run K gave 17.6% at ff_hot, 1.5 V, and 12.1% at tt, 1.5 V, which the redrawn limiter brought to 2.6% and 1.4%. Attempts: (1) the latch trip at half the diode's
 current, 3.4 to 6.7% on the schematic; (2) ngate clamped by XHLP2, up to 7.2% on the schematic and
 17% extracted; (3) the limiter's current halved to 0.2 uA, 16% extracted, and the pgate capacitor,
 15%. Cause: the branch's source gate loses 50 to 90 mV of its level in a dip and recovers over about
 30 us, so the sink leads and VOUT creeps high. Before the limiter was redrawn, its slow release
-then took VOUT down to 0.95 to 1.1 V; now the three misses left, all at ss_cold, stay high (1.29 to
-1.34 V at the judging time), where the limiter's push of at most 0.17 uA does not outweigh the
+then took VOUT down to 0.95 to 1.1 V; now the three misses left, all at ss_cold, stay high (1.26 to
+1.31 V at the judging time in run K3; 1.29 to 1.34 V in run K2), where the limiter's push of at most 0.17 uA does not outweigh the
 sink's lead.
 
 Open points
@@ -860,11 +933,12 @@ established; a wiring capacitance of tens of fF is too small to matter at 1 kHz 
 loop itself, so the nA-level bias gates of the current buffer, whose lanes run beside nets that
 follow VIN, are the first place to look.
 
-**The divider's ratio above its corner.** The model reads 0.395 at 1 MHz (``signoff sim
-signoff/skoldo.toml model --corner tt``, 2026-12-24, which prints divider_ratio) rather than one
-half: the amplifier's input, 0.28 pF from FB, outweighs what the lower plate's smaller size makes
-up for. The main loop loses about 2 dB above 35 kHz; every phase margin is met with it. A lower
-plate about 0.3 pF smaller would restore one half; it was not tried.
+**The divider's ratio above its corner.** The model reads 0.435 at 1 MHz at tt (0.456 at ss_cold,
+0.410 at ff_hot; run K3's model bench, which prints divider_ratio) rather than one half: the
+amplifier's input, 0.28 pF from FB, and the strings' own capacitance outweigh what the lower
+plate's smaller size makes up for, and the main loop loses about 1.2 dB from about 100 kHz up at tt. A
+ratio of 0.49 (lower plate 0.2 pF) was tried and cost the held start-up at ss_cold (failure 77);
+0.39 (0.5 pF) cost the start-up at tt, 0 C. Every phase margin is met with 0.435.
 
 Rows still open
 ---------------

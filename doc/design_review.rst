@@ -312,7 +312,7 @@ transconductances at ss_cold and ff_hot, the common-gate device's output conduct
 current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
 current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
 
-Review of the drawn core (D1 to D7)
+Review of the drawn core (D1 to D8)
 -----------------------------------
 
 The landed regulator was read cell by cell and run, on its extracted core, through cases that its
@@ -376,6 +376,12 @@ own benches did not run. Its faults and how each is covered:
      - push scaled to pass current; sink on VOUT
      - release_dip, droop_after_release rows
      - met (run K2)
+   * - D8
+     - Start-up at tt, 0 C missed 5% (5.9 to 6.4%): FB trailed VOUT, the divider's ratio 0.39 above its corner.
+     - blocks startup
+     - lower plate 0.34 pF, ratio 0.435
+     - startup_tt_0c, startup_held_tt_0c
+     - met, 3.38% (run K3)
 
 Review of the modes work order (P1 to P5)
 -----------------------------------------

@@ -92,15 +92,15 @@ output capacitor                            275 pF       250 pF       225 pF
 Agreement with the transistors
 ------------------------------
 
-PSRR at 1 MHz and 60 uA, run K2, with the restart circuitry and the redrawn output limiter. The model is judged by the row
+PSRR at 1 MHz and 60 uA, run K3, with the restart circuitry, the redrawn output limiter and the divider's lower plate at 0.34 pF. The model is judged by the row
 model_psrr (at most 3 dB), and its own prediction by model_psrr_db (at least 25 dB).
 
 =========  ==========  ===============  ==============================  ==========
 Corner     Model       Figures alone    Transistors (extracted core)    Error
 =========  ==========  ===============  ==============================  ==========
 ss_cold    27.74 dB    27.52 dB         26.85 dB                        0.89 dB
-tt         29.31 dB    29.59 dB         28.24 dB                        1.07 dB
-ff_hot     31.38 dB    32.24 dB         29.99 dB                        1.38 dB
+tt         29.30 dB    29.58 dB         28.23 dB                        1.07 dB
+ff_hot     31.36 dB    32.23 dB         29.98 dB                        1.38 dB
 =========  ==========  ===============  ==============================  ==========
 
 Before the restart circuitry (runs R and J) the errors were 0.32, 0.43 and 0.66 dB. The new devices
@@ -110,30 +110,32 @@ limiter's redrawn devices (failure 71) took another 0.2 to 0.3 dB from the trans
 and tt (run K against run K2).
 
 At 1 uA the model gives 58.0, 54.4 and 49.8 dB against the transistors' 56.6, 54.4 and 50.6 dB
-(ss_cold, tt, ff_hot; run R3).
+(ss_cold, tt, ff_hot; run R4).
 
 Phase margin, in degrees, at 1, 3, 10, 30 and 60 uA. The model is at the corner's own input (1.5,
-1.8 and 2.2 V, run R3); the loop bench is on the extracted transistors (run K2) at 1.5 V for ss_cold
+1.8 and 2.2 V, run R4); the loop bench is on the extracted transistors (run K3) at 1.5 V for ss_cold
 and tt and at 2.2 V for ff_hot.
 
 =========  ==================================  ==================================
 Corner     Model                               Loop bench
 =========  ==================================  ==================================
-ss_cold    70.1, 80.0, 76.7, 62.8, 50.9        70.0, 80.4, 77.1, 63.0, 51.3
-tt         63.9, 78.0, 78.9, 68.2, 57.1        63.3, 78.3, 79.6, 68.5, 57.5
-ff_hot     54.6, 72.0, 80.4, 74.4, 65.5        53.2, 71.7, 81.2, 74.9, 65.9
+ss_cold    69.7, 79.2, 76.4, 62.7, 50.9        69.4, 79.7, 77.0, 63.0, 51.2
+tt         63.9, 77.1, 78.6, 68.1, 57.0        63.2, 77.5, 79.3, 68.4, 57.5
+ff_hot     55.3, 71.3, 79.8, 74.2, 65.4        53.8, 70.9, 80.7, 74.7, 65.8
 =========  ==================================  ==================================
 
-Output noise from 10 Hz to 100 kHz at 60 uA and tt is 656 uV rms in the model (run R3; 652 uV in
+Output noise from 10 Hz to 100 kHz at 60 uA and tt is 644 uV rms in the model (run R4; 652 uV in
 run R, before the restart circuitry), against 660 uV rms from ``.noise`` of the whole extracted
-circuit before the restart circuitry (run N). The current buffer's branch gives 618 uV of it, the bias core 180 uV, the amplifier
-84 uV and the divider 60 uV; the follower, the pass device and Mf give under 12 uV each. The
-model's output noise is 645, 656 and 677 uV rms at ss_cold, tt and ff_hot (run R3).
+circuit before the restart circuitry (run N). The current buffer's branch gives 611 uV of it, the
+bias core 177 uV, the amplifier 83 uV and the divider 60 uV; the follower, the pass device and Mf
+give under 12 uV each. The model's output noise is 634, 644 and 665 uV rms at ss_cold, tt and
+ff_hot (run R4).
 
-The model also shows the divider's ratio at 1 MHz: 0.395 at tt rather than one half (the bench
-prints divider_ratio; design notes, section Open points). The divider alone gives 0.486, but the amplifier's input (0.28 pF) loads FB
-beyond what the smaller lower plate makes up for, so the main loop loses about 2 dB above 35 kHz.
-The phase margins above include it.
+The model also shows the divider's ratio at 1 MHz: 0.435 at tt, 0.456 at ss_cold and 0.410 at
+ff_hot, rather than one half (the bench prints divider_ratio; design notes, section Open points).
+The divider alone gives 0.56 at tt, and the amplifier's input (0.28 pF) on FB brings it under one
+half, so the main loop loses about 1.2 dB from about 100 kHz up at tt. The lower plate is sized for
+the start-up (design notes, failure 77). The phase margins above include it.
 
 Below about 30 kHz the model, like the schematic, reads a better rejection than the extracted
 transistors: at 1 kHz and 60 uA, 70.8 dB against 48.9 dB at tt, and at 30 kHz, 28.2 dB against

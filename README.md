@@ -42,9 +42,9 @@ The integrator's view, with the pins, the electrical characteristics, the curves
 simulate the macro, is the datasheet, `doc/datasheet.rst`. The model of errors and noise is
 described in `doc/model.rst`.
 
-From run K2 in `doc/design_notes.rst` (section Runs of the revised core): `signoff run
+From run K3 in `doc/design_notes.rst` (section Runs of the revised core): `signoff run
 signoff/ldo_core.toml` and `signoff run signoff/skoldo.toml` whole, 2026-12-25, with the redrawn
-output limiter. Every transistor figure is **extracted**: the drawn core (`layout/ldo_core.py`,
+output limiter and the divider's lower plate at 0.34 pF. Every transistor figure is **extracted**: the drawn core (`layout/ldo_core.py`,
 capacitance only) inside the schematic of the bias core, the divider and the output capacitor, which
 are not drawn; signoff's table calls this "on the schematic" for that reason. The model's rows are
 marked **model**. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V, 70 C,
@@ -55,46 +55,48 @@ bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
 | function_typ, settled VOUT at 1 and 60 uA, tt | 1.164 to 1.236 V | 1.2000 to 1.2007 V | tt | met |
 | function, every corner, both inputs | 1.164 to 1.236 V | 1.1995 to 1.2032 V | ff_hot 2.2 V | met |
 | function_mismatch (own row), 30 samples at tt | 1.164 to 1.236 V | 1.1840 to 1.2275 V | tt, sample 11 | met |
-| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 51.25 deg | ss_cold, 2.2 V | met |
-| pm_mismatch (own row), 30 samples at tt | at least 45 deg | 56.21 deg | tt, sample 13 | met |
+| pm, phase margin at 1 to 60 uA, loop broken at V2 | at least 45 deg | 51.22 deg | ss_cold, 2.2 V | met |
+| pm_mismatch (own row), 30 samples at tt | at least 45 deg | 56.17 deg | tt, sample 13 | met |
 | iq, no load, 1.8 V | at most 2.5 uA | 2.436 uA | tt | met |
 | psrr, 1 MHz, 60 uA | at least 25 dB | 26.85 dB | ss_cold, 1.5 V | met |
 | psrr_mismatch (own row), 30 samples at tt | at least 25 dB | 27.73 dB | tt, sample 13 | met |
-| droop, 1 to 60 uA in 5 us | at most 150 mV | 124.1 mV | ss_cold, 1.5 V | met |
-| droop_stretch | at most 100 mV | 124.1 mV | ss_cold, 1.5 V | missed (stretch, pending) |
-| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 100.0 mV | ss_cold, 1.5 V | met |
-| release_dip (own row), VOUT under its set point in the 200 us after that release | at most 150 mV | 9.3 mV | ff_hot, 1.5 V | met |
-| droop_after_release_10us (own row), a 1 to 60 uA step 10 us after a release | at most 150 mV | 129.6 mV | ss_cold, 2.2 V | met |
-| droop_after_release_25us (own row), the same 25 us after | at most 150 mV | 127.9 mV | ff_hot, 1.5 V | met |
-| droop_after_release_50us (own row), the same 50 us after | at most 150 mV | 124.0 mV | ss_cold, 1.5 V | met |
+| droop, 1 to 60 uA in 5 us | at most 150 mV | 123.4 mV | ss_cold, 1.5 V | met |
+| droop_stretch | at most 100 mV | 123.4 mV | ss_cold, 1.5 V | missed (stretch, pending) |
+| release_overshoot (own row), 60 to 1 uA | at most 120 mV | 99.0 mV | ss_cold, 1.5 V | met |
+| release_dip (own row), VOUT under its set point in the 200 us after that release | at most 150 mV | 8.1 mV | ff_hot, 1.5 V | met |
+| droop_after_release_10us (own row), a 1 to 60 uA step 10 us after a release | at most 150 mV | 126.3 mV | ss_cold, 2.2 V | met |
+| droop_after_release_25us (own row), the same 25 us after | at most 150 mV | 125.7 mV | ff_hot, 1.5 V | met |
+| droop_after_release_50us (own row), the same 50 us after | at most 150 mV | 122.6 mV | ss_cold, 1.5 V | met |
 | regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.38 mV | ff_hot | met |
-| startup, error 50 us after a 10 us ramp | at most 5 % | 4.46 % | tt, 2.2 V | met |
-| startup_peak (own row) | at most 1.32 V | 1.285 V | ss_cold, 1.5 V | met |
-| startup_held (own row), VIN up, bias core at zero, error at 60 us | at most 5 % | 3.88 % | tt, 2.2 V | met |
-| startup_held_peak (own row) | at most 1.32 V | 1.285 V | ss_cold, 1.5 V | met |
-| bias_start, bias current 50 us after the ramp | at least 5 nA | 17.1 nA | ss_cold, 1.5 V | met |
-| event_peak (own row), dip to 1.0 V for 30 us or to 0 V for 5 us, 10 uA | at most 1.32 V | 1.368 V | ff_hot, 2.2 V, dip to 1.0 V | missed (pending) |
-| event_error (own row), 50 us after VIN is back | at most 5 % | 12.0 % | ss_cold, 1.5 V, cycle to 0 V | missed (pending) |
-| line_step (own row), 2.2 to 1.5 to 2.2 V in 1 us, 1 and 60 uA | at most 50 mV | 32.6 mV | ss_cold, 1 uA | met |
+| startup, error 50 us after a 10 us ramp | at most 5 % | 1.82 % | tt, 2.2 V | met |
+| startup_peak (own row) | at most 1.32 V | 1.246 V | ss_cold, 1.5 V | met |
+| startup_held (own row), VIN up, bias core at zero, error at 60 us | at most 5 % | 3.75 % | ss_cold, 1.5 V | met |
+| startup_held_peak (own row) | at most 1.32 V | 1.246 V | ss_cold, 1.5 V | met |
+| startup_tt_0c (own row), the start-up at tt, 0 C, both inputs | at most 5 % | 3.38 % | tt, 0 C, 2.2 V | met |
+| startup_held_tt_0c (own row), the held start-up there | at most 5 % | 2.99 % | tt, 0 C, 1.5 V | met |
+| bias_start, bias current 50 us after the ramp | at least 5 nA | 17.0 nA | ss_cold, 1.5 V | met |
+| event_peak (own row), dip to 1.0 V for 30 us or to 0 V for 5 us, 10 uA | at most 1.32 V | 1.357 V | ff_hot, 2.2 V, dip to 1.0 V | missed (pending) |
+| event_error (own row), 50 us after VIN is back | at most 5 % | 9.0 % | ss_cold, 1.5 V, cycle to 0 V | missed (pending) |
+| line_step (own row), 2.2 to 1.5 to 2.2 V in 1 us, 1 and 60 uA | at most 50 mV | 31.9 mV | ss_cold, 1 uA | met |
 | line_step_rearm (own row), holds re-armed by that step | none | none | every corner | met |
 | offset_sigma, 30 mismatch samples (stretch) | at most 8 mV | 10.16 mV | tt | missed (stretch, pending) |
 | lv_stress (own row), LV terminal voltage at 2.2 V | at most 1.2 V | 0.64 V | ss_cold | met |
 | model_psrr, model against transistors, PSRR at 1 MHz, 60 uA | at most 3 dB | 1.38 dB (model) | ff_hot | met |
 | model_psrr_db (own row), the model's PSRR at 1 MHz, 60 uA | at least 25 dB | 27.74 dB (model) | ss_cold | met |
 
-Run K2's verdicts are SIGNOFF PASS for ldo_core and SIGNOFF OPEN for skoldo: the supply-event rows
+Run K3's verdicts are SIGNOFF PASS for ldo_core and SIGNOFF OPEN for skoldo: the supply-event rows
 are missed and stand in `signoff/pending` with their best figures, causes and attempts. Only
 SIGNOFF PASS is signed off. The two stretch rows are printed as missed and gate nothing. The
-recorded sweep of supply dips (`make sweep`, run X2) and what it misses are in the design notes.
+recorded sweep of supply dips (`make sweep`, run X3) and what it misses are in the design notes.
 `signoff/skoldo.toml` also plants three circuit faults (a dead start-up device; C2's bottom plate on
 ground, which must move the model's own rejection; the core's REARM pin on ground, which must fail
 the held start-up), and all three are caught. `signoff/ldo_core.toml` judges the drawn core alone:
 DRC in the kit's KLayout deck, LVS, extraction, psrr extracted and the planted layout fault. Of the
-crossings of the specification's ranges, only the start-up at all four and the droop at ss_hot, 1.5
-V were run on this code (runs H3 and H2): the droop rows hold there, and the start-up peak misses
-1.32 V at ss_bcs; the others were last run before the restart circuitry (run H). At tt, 0 C the
-start-up misses 5 %, and under mismatch at ss_cold most start-ups miss (run M2); these stand in
-`signoff/pending` too. The whole `.ci/run` took 18 minutes on 8 cores on a clean clone with an
+crossings of the specification's ranges, the start-up at all four and the droop at ss_hot were run
+on this circuit (runs H4 and H5), and every row there is met; the others were last run before the
+restart circuitry (run H). The start-up rows also run at tt, 0 C in CI. Under mismatch the start-up
+misses 5 % or 1.32 V in some samples at ss_cold, at tt, 0 C and at tt, 27 C (run M3); this stands
+in `signoff/pending` too. The whole `.ci/run` took 18 minutes on 8 cores on a clean clone with an
 empty HOME (run J2). The floorplan and its matching are in `doc/core_layout.rst`; the restarts
 and the power-down mode that comes next are planned in `doc/modes_plan.rst`.
 
