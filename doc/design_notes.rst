@@ -21,6 +21,11 @@ under it; they were taken out after the run. Of the 29 spec rows 27 were met, ev
 event_error open in ``signoff/pending``; all three planted faults caught. Its figures are the
 README's table and the datasheet's electrical characteristics.
 
+Run J3: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-25 (21 min 40 s on 8 cores), on
+commit ec1302e, run K3's code; extracted, and model for the model's rows. Verdicts: ldo_core
+SIGNOFF PASS; skoldo SIGNOFF OPEN, 27 of 29 spec items met, the two event rows open, all three
+faults caught; 109 tests passed.
+
 Run H4: the start-up bench at the four crossings, ``signoff sim signoff/extra/crossings.toml startup
 --corner ss_hot,ff_cold,ss_bcs,ff_wcs --samples 0``, 2026-12-25, on run K3's circuit; extracted.
 Every run gave a value and every start-up row is met: error 1.40% ramped and 2.27% held at worst
