@@ -73,7 +73,8 @@ unity-gain frequency                                626 kHz       709 kHz       
 droop, 1 to 60 uA in 5 us                           116.6 mV      120.6 mV      123.4 mV      both inputs
 overshoot, 60 to 1 uA in 5 us                       96.1 mV       98.4 mV       99.0 mV       both inputs
 dip under the set point after that release          0.6 mV        2.5 mV        8.1 mV        both inputs, 200 us
-droop, step 10, 25 or 50 us after a release         97.4 mV       122.8 mV      126.3 mV      both inputs
+droop, step 10, 25, 40 or 50 us after a release     97.4 mV       123.4 mV      126.3 mV      both inputs, run K4
+droop, step 40 us after a release, ss, 70 C                                     148.8 mV      wcs, 1.5 V, run K4
 output impedance at 1 MHz                           778 ohm       865 ohm       883 ohm       60 uA, model, run R4
 output noise, 10 Hz to 100 kHz                      634 uV        644 uV        665 uV        60 uA, model, run R4
 output noise, 10 Hz to 100 kHz                                    660 uV                      60 uA, extracted, run N
@@ -141,9 +142,9 @@ Output noise density at 60 uA, model, run R4. The current buffer's branch gives 
 
 .. image:: noise.png
 
-The 1 to 60 uA load step and its release, then three more steps that start 10, 25 and 50 us after
-a release, tt, 1.8 V, extracted, run W4 (droop 120.2 mV, overshoot 98.1 mV, dip after the release
-1.1 mV, steps after a release 108.8, 120.6 and 121.1 mV). The release trips the output limiter,
+The 1 to 60 uA load step and its release, then four more steps that start 10, 25, 50 and 40 us
+after a release, tt, 1.8 V, extracted, run W5 (droop 120.2 mV, overshoot 98.1 mV, dip after the
+release 1.1 mV, steps after a release 108.8, 120.6, 121.1 and 121.6 mV). The release trips the output limiter,
 which turns the pass device down but not off, so VOUT settles back to its set point and a step that
 follows finds the loop ready.
 
@@ -251,7 +252,9 @@ Limits
   about 1.30 V) stay under 1.32 V, the top of the range at which the 1.2 V standard cells on this
   rail are characterised (run K3). The release trips the output limiter, which turns the pass
   device down but not off: VOUT then stays within 8.1 mV of its set point, and a step 10 to 50 us
-  later droops 126.3 mV at worst. A load that drops to under 1 uA is not characterised.
+  later droops 126.3 mV at worst at the corners (run K4). At ss, 70 C, 1.5 V, where the droop from a
+  settled load is 143.4 mV (run H5), a step 40 us after a release droops 148.8 mV (run K4), and 145.7 to
+  148.8 mV 30 to 50 us after it (design notes, failure 79). A load that drops to under 1 uA is not characterised.
 - **Mid-frequency rejection.** The specification holds rejection at 1 MHz. Between about 8 and 36
   kHz the drawn core rejects down to 21.7 dB (run R4); the schematic blocks give about 28 dB
   there, and the cause of the difference is not established.

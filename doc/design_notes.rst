@@ -21,6 +21,15 @@ under it; they were taken out after the run. Of the 29 spec rows 27 were met, ev
 event_error open in ``signoff/pending``; all three planted faults caught. Its figures are the
 README's table and the datasheet's electrical characteristics.
 
+Run K4: ``signoff run signoff/skoldo.toml``, 2026-12-25, on run K3's circuit with the droop bench's
+fourth release and its step 40 us later (failure 79); extracted, and model for the model's rows.
+Verdict SIGNOFF OPEN (20 min on 8 cores): 29 of 31 spec items met, event_peak and event_error open,
+all three planted faults caught. Every figure of run K3 came out the same; the new rows give 123.4
+mV at worst at the corners (tt, 1.5 V) and 148.8 mV at ss, wcs passives, 70 C, 1.5 V.
+
+Run W5: ``make curves`` again, 2026-12-25, on run K4's code; extracted, tt, 1.8 V. As run W4, and
+the step 40 us after a release droops 121.6 mV.
+
 Run J3: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-25 (21 min 40 s on 8 cores), on
 commit ec1302e, run K3's code; extracted, and model for the model's rows. Verdicts: ldo_core
 SIGNOFF PASS; skoldo SIGNOFF OPEN, 27 of 29 spec items met, the two event rows open, all three
@@ -765,11 +774,11 @@ single-device runs in the kit. Its cases, and what became of each:
 Found sound in that review: the start-up with the bias core at zero, the legal step of VIN, the
 inverter's levels, the sink being off in regulation, and the devices' ratings.
 
-The start-up at 0 C and the divider
------------------------------------
+The divider's ratio: the start-up at 0 C and the step after a release
+---------------------------------------------------------------------
 
 Found with the rows startup_tt_0c and startup_held_tt_0c (the start-up bench at tt, 0 C, both
-inputs), then checked with every bench. Figures are extracted, from ``signoff sim`` of the named
+inputs) and, for failure 79, droop_after_release_40us_ss_70c, then checked with every bench. Figures are extracted, from ``signoff sim`` of the named
 bench on 2026-12-25 unless a run is named.
 
 77. The start-up at tt, 0 C missed 5%: 5.92% at 1.5 V and 6.39% at 2.2 V ramped, 5.83% and 5.81%
@@ -794,6 +803,19 @@ bench on 2026-12-25 unless a run is named.
     sample at steps of at most 0.25, 0.1 and 0.05 us ran through, with VOUT the same within 0.01
     mV at each reading. Fix: the function bench at steps of at most 0.1 us; its 30 samples at each of
     tt, ss_cold and ff_hot then ran through (270 values).
+
+79. A 1 to 60 uA step that starts 35 to 45 us after a release drooped up to 151.0 mV at ss, 70 C,
+    1.5 V, where the rows at 10, 25 and 50 us held (149.5 mV at 50 us, run H2). Cause: the limiter
+    lets go about 18 us after the release begins, but the loop brings V2 back slowly; 40 us after
+    the release V2 still sat 8.8 mV above its regulated value at 1 uA, so the pass device began the
+    step further off than from a settled load, and the droop grew by about 6.5 mV over the 144.5 mV
+    from a settled load. The rows droop_after_release_40us (every corner, both inputs) and
+    droop_after_release_40us_ss_70c (ss, wcs passives, 70 C, 1.5 V) give 150.97 mV there on the
+    divider of run K2. Fix: the divider of failure 77, whose FB follows VOUT more closely, takes the
+    droop from a settled load there to 143.4 mV and the step 40 us after a release to 148.8 mV;
+    scratch runs of gaps from 30 to 50 us on it give 145.7 to 148.8 mV, the worst at 40 to 42 us.
+    V2 is still 8.7 mV high at 40 us: no change aimed at V2's return itself was made, and the row
+    holds by 1.2 mV.
 
 Start-up under mismatch (runs M2 and M3)
 ----------------------------------------

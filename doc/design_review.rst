@@ -312,7 +312,7 @@ transconductances at ss_cold and ff_hot, the common-gate device's output conduct
 current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
 current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
 
-Review of the drawn core (D1 to D8)
+Review of the drawn core (D1 to D9)
 -----------------------------------
 
 The landed regulator was read cell by cell and run, on its extracted core, through cases that its
@@ -382,6 +382,12 @@ own benches did not run. Its faults and how each is covered:
      - lower plate 0.34 pF, ratio 0.435
      - startup_tt_0c, startup_held_tt_0c
      - met, 3.38% (run K3)
+   * - D9
+     - A step 35 to 45 us after a release drooped 151.0 mV at ss, 70 C, 1.5 V: V2 still 8.8 mV high.
+     - blocks droop
+     - the divider of D8
+     - droop_after_release_40us, droop_after_release_40us_ss_70c
+     - met, 148.8 mV (run K4)
 
 Review of the modes work order (P1 to P5)
 -----------------------------------------

@@ -187,7 +187,8 @@ def plot_load_step(args):
     low = lowest(300, 500)
     high = np.argmax(np.where((time >= 500) & (time <= 700), vout, -np.inf))
     dip = lowest(505, 705)
-    steps = {"10 us": lowest(875, 1030), "25 us": lowest(1060, 1215), "50 us": lowest(1270, 1425)}
+    steps = {"10 us": lowest(875, 1030), "25 us": lowest(1060, 1215), "50 us": lowest(1270, 1425),
+             "40 us": lowest(1470, 1625)}
 
     figure, (current, voltage) = new_figure(2, [1, 3])
     current.plot(time[window], load[window] * 1e6, color="tab:gray")

@@ -67,6 +67,8 @@ bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
 | droop_after_release_10us (own row), a 1 to 60 uA step 10 us after a release | at most 150 mV | 126.3 mV | ss_cold, 2.2 V | met |
 | droop_after_release_25us (own row), the same 25 us after | at most 150 mV | 125.7 mV | ff_hot, 1.5 V | met |
 | droop_after_release_50us (own row), the same 50 us after | at most 150 mV | 122.6 mV | ss_cold, 1.5 V | met |
+| droop_after_release_40us (own row), the same 40 us after (run K4) | at most 150 mV | 123.4 mV | tt, 1.5 V | met |
+| droop_after_release_40us_ss_70c (own row), the same at ss, 70 C, 1.5 V (run K4) | at most 150 mV | 148.8 mV | ss, wcs, 70 C | met |
 | regulation, 1.5 to 2.2 V and 1 to 60 uA | at most 10 mV | 1.38 mV | ff_hot | met |
 | startup, error 50 us after a 10 us ramp | at most 5 % | 1.82 % | tt, 2.2 V | met |
 | startup_peak (own row) | at most 1.32 V | 1.246 V | ss_cold, 1.5 V | met |
