@@ -21,6 +21,11 @@ under it; they were taken out after the run. Of the 29 spec rows 27 were met, ev
 event_error open in ``signoff/pending``; all three planted faults caught. Its figures are the
 README's table and the datasheet's electrical characteristics.
 
+Run J4: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-25 (18 min 29 s on 8 cores), on
+commit 19badbe, run K4's code; extracted, and model for the model's rows. Verdicts: ldo_core
+SIGNOFF PASS; skoldo SIGNOFF OPEN, 29 of 31 spec items met, the two event rows open, all three
+faults caught; 109 tests passed.
+
 Run K4: ``signoff run signoff/skoldo.toml``, 2026-12-25, on run K3's circuit with the droop bench's
 fourth release and its step 40 us later (failure 79); extracted, and model for the model's rows.
 Verdict SIGNOFF OPEN (20 min on 8 cores): 29 of 31 spec items met, event_peak and event_error open,
