@@ -4,7 +4,7 @@
 #   make test   the project's tests, the whole sign-off of every configuration in signoff/,
 #               and the list of what is not met yet (signoff/pending)
 #   make bench BENCH=psrr CORNER=ss_cold   one bench at one corner, while designing
-#   make layout   the core's GDS from layout/ldo_core.py (build/gds/ldo_core.gds, a few seconds)
+#   make layout   the core's GDS from layout/ldo_core.py (build/gds/ldo_core.gds) and its latch-up reach (seconds)
 #   make extract  the extracted core as the benches simulate it (build/sim/ldo_core.spice)
 #   make picture  doc/ldo_core_layout.png from that GDS
 #   make records  the model at 1 to 60 uA and every corner: PSRR, loop gain and noise (build/records, 10 minutes)
@@ -30,9 +30,12 @@ sim: extract
 bench: extract
 	$(SIGNOFF) sim signoff/skoldo.toml $(BENCH) --corner $(CORNER)
 
-# always redrawn: it takes seconds, and a planted fault patches the script under an older GDS
+# always redrawn: it takes seconds, and a planted fault patches the script under an older GDS.
+# layout/tie_reach.py then measures every part of each active against the latch-up rules' 20 um to a
+# tie (LU.a, LU.b), which signoff's drc judges only for an active as a whole; it fails the make.
 layout:
 	$(KLAYOUT) -zz -r layout/ldo_core.py
+	$(PYTHON) layout/tie_reach.py build/gds/ldo_core.gds
 
 # signoff's extraction less its shorted dummies and with its parallel fingers merged, without which
 # ngspice's operating point failed, and with the blocks' nets named as on the schematic (layout/sim_netlist.py)

@@ -66,6 +66,11 @@ wrdata startup_ramp.txt v(vin) v(vout)
 * supply already up, bias core held at zero
 alterparam held=1
 reset
+* Its operating point is found only by ngspice's transient fallback; that runs here at 50 ns steps, as
+* the transient itself does, since at its default of 100 ns it failed at tt, 1.5 V with the core's
+* REARM pin on ground (the planted fault). On the regulator as built either step gives the same held
+* start-up within 0.002 % at 60 us.
+optran 1 1 1 50n 10u 0
 tran 0.05u 300u
 meas tran vfinal_held find v(vout) at=300u
 meas tran vat_held find v(vout) at=60u

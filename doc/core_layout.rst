@@ -70,9 +70,14 @@ Wells, taps and parasitics
 --------------------------
 
 Each run of P devices on one body gets one n-well with its own ntap1 on that body's track. Taps sit
-in the channels between stubs, so every device has taps within a few um above it. The n-well is
-drawn at least 1.8 um past every tap, because the kit grows nBuLay under n-well shrunk by 1 um and a
-tap's own nBuLay must lie wholly inside it.
+in the channels between stubs, so every device has taps above it. In the amplifier's tail row
+XCG's 14 um fingers raise the channel about 19 um above the active of the short N devices, so a
+GND tap stands beside each N device there. Every part of each N active outside the n-wells lies
+within 20 um of a substrate tie (rule LU.b), 19.83 um at worst, at Xtrip_clamp, and every part of
+each P active within 17.98 um of its own well's tap (rule LU.a), as ``layout/tie_reach.py`` measured
+them in run L (design notes, section Runs). The n-well is drawn at least 1.8 um past every tap,
+because the kit grows nBuLay under n-well shrunk by 1 um and a tap's own nBuLay must lie wholly
+inside it.
 
 V2 and V1 set the supply rejection, so their tracks stay short and sit next to VIN or to nets that
 follow VIN. The lanes run side by side for hundreds of um, so nets that follow VIN (PBIAS, the source
@@ -116,7 +121,11 @@ Each block's devices stand in a table just before the row that places them, with
 l, fingers, drain, gate, source and body. To resize a device, edit its entry. To add one, add an
 entry, and add a track for any new net to the row's list. A net that appears in more than one row
 also needs a lane. The script stops before writing the GDS if two nets touch or come closer than
-their spacing rule. You can then check the match alone in seconds with
+their spacing rule. ``make layout`` then measures how far each part of every active lies from its
+tie (``layout/tie_reach.py``) and fails over the latch-up rules' 20 um: signoff's drc runs the kit's
+deck, which flags an active only where none of it comes within 20 um of a tie. A device added to a
+row of tall devices may need a tap of its own beside it. You can then check the match alone in
+seconds with
 ``signoff extract signoff/ldo_core.toml ldo_core``, and the drawn checks with
 ``signoff run signoff/ldo_core.toml --only drc,lvs,pex``.
 
@@ -130,6 +139,8 @@ Results
      - Result
    * - drc, kit's KLayout deck
      - no errors
+   * - latch-up reach of every part of each active (``layout/tie_reach.py``)
+     - LU.b 19.83 um and LU.a 17.98 um at worst, against 20 um (run L)
    * - lvs
      - matched
    * - pex

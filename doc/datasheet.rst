@@ -53,8 +53,8 @@ Electrical characteristics
 
 Minimum and maximum are over the three corners (and both inputs where marked); typical is tt, the
 worse of its two inputs where both are run.
-Source: extracted, run K3, unless the row says otherwise. The row from run N was made
-before the restart circuitry.
+Source: extracted, run K3, unless the row says otherwise; run K6, on the core as drawn now, gave
+each of its rows the same. The row from run N was made before the restart circuitry.
 
 ==================================================  ============  ============  ============  ==========================
 Parameter                                           Min           Typ           Max           Condition

@@ -12,6 +12,24 @@ scratch decks; they are described here, not committed.
 Runs of the revised core
 ------------------------
 
+Run L: ``make layout``, 2026-12-26, which draws the core and measures with ``layout/tie_reach.py``
+how far each part of every active lies from its tie. On the layout of run K3 (commit d1e3e85): rule
+LU.b 23.61 um at worst, at Xtrip_ref, LU.a 17.98 um. With a GND tap beside each N device of the
+amplifier's tail row (failure 80): LU.b 19.83 um at worst, at Xtrip_clamp, and LU.a 17.98 um, both
+under the 20 um limit.
+
+Run K6: ``signoff run signoff/ldo_core.toml`` and ``signoff run signoff/skoldo.toml`` (``make
+signoff``), 2026-12-26, on run L's layout with the held start-up's transient fallback at 50 ns
+steps (failure 81); extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF PASS
+(drc, lvs, pex, psrr 26.85 dB and the planted layout fault); skoldo SIGNOFF OPEN (18 min on 8
+cores), 29 of 31 spec items met, event_peak and event_error open, all three planted faults caught. Every figure
+of the README's table came out as in runs K3 and K4 at the precision shown there.
+
+Run K5: the same, 2026-12-26, on run L's layout with the latch node sets of failure 81's first
+attempt. Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF OPEN (about 19 min on 8 cores), 29 of 31
+spec items met, event_peak and event_error open, all three planted faults caught; the held
+start-up at tt, 2.2 V began from another state (failure 81), so its code was not kept.
+
 Run K3: ``signoff run signoff/ldo_core.toml`` and ``signoff run signoff/skoldo.toml``, 2026-12-25,
 with the divider's lower plate at 0.34 pF (failure 77) and the function bench at 0.1 us steps
 (failure 78); extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF PASS (38 s);
@@ -821,6 +839,33 @@ bench on 2026-12-25 unless a run is named.
     scratch runs of gaps from 30 to 50 us on it give 145.7 to 148.8 mV, the worst at 40 to 42 us.
     V2 is still 8.7 mV high at 40 us: no change aimed at V2's return itself was made, and the row
     holds by 1.2 mV.
+
+80. Parts of six N actives in the amplifier's tail row (Xinv_n, Xstage_n, Xtrip_det, Xtrip_ref,
+    Xkick_n, Xkick_det) lay up to 23.61 um from a substrate tie, against the 20 um of latch-up rule
+    LU.b (run L on the former layout). The kit's deck, which signoff's drc runs, flags an active
+    only where none of it comes within 20 um of a tie, so drc passed. Cause: XCG's 14 um fingers
+    set the row's channel, where its GND taps sit, about 19 um above the active of the short N
+    devices, which left about 6.5 um of room beside a tap, and the taps stood 20 to 30 um apart.
+    Fix: a GND tap beside each N device of that row, seven more; 19.83 um at worst, at Xtrip_clamp
+    (run L). The wiring's capacitance moved by 0.23 fF at most on any pair of nets (GND to the
+    limiter's tail), and ``make layout`` now measures every part of every active
+    (``layout/tie_reach.py``).
+
+81. With those taps the planted fault rearm_to_ground went uncaught (full run of 2026-12-26 before
+    run K5): with the core's REARM pin on ground, the held start-up's operating point at tt, 1.5 V
+    failed in gmin stepping, source stepping and ngspice's transient fallback, so
+    startup_held_peak gave no value there, and signoff counts that row as an error, not as a
+    fail, though the faulted held start-up peaked at 1.50 to 2.19 V in four of the other five
+    runs. Cause: even on the regulator as built, the held case's operating point is found only by
+    the transient fallback, and 0.2 fF more wiring on a few nets tipped the faulted copy over.
+    Attempts: (1) node sets holding the branch's latch (sense and run) at VIN: the faulted copy
+    converged, but at tt, 2.2 V the held case then started with the branch's gates charged
+    instead of at zero, 0.45% at 60 us instead of 1.50%, an easier case (run K5), so it was not
+    kept; (2) the transient fallback at 50 ns steps instead of its default 100 ns, as the bench's
+    own transient runs. Fix: attempt 2. The faulted copy then runs at tt, 1.5 V, and every held
+    start-up figure is as before, but at tt and ff_hot, 1.5 V, where the error at 60 us moved
+    from 0.046 to 0.044% and from 0.062 to 0.063% (scratch runs of the start-up bench at every
+    corner and at 0 C with either setting); run K6 caught all three faults.
 
 Start-up under mismatch (runs M2 and M3)
 ----------------------------------------

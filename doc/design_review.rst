@@ -312,8 +312,8 @@ transconductances at ss_cold and ff_hot, the common-gate device's output conduct
 current stays below the branch current), the matching areas, the light-load pole (32 to 34 kHz), the
 current sum, and the headroom of V2 minus x and VIN minus V2 at ss_cold, ss, 70 C, 1.5 V and ff_hot.
 
-Review of the drawn core (D1 to D9)
------------------------------------
+Review of the drawn core (D1 to D10)
+------------------------------------
 
 The landed regulator was read cell by cell and run, on its extracted core, through cases that its
 own benches did not run. Its faults and how each is covered:
@@ -388,6 +388,14 @@ own benches did not run. Its faults and how each is covered:
      - the divider of D8
      - droop_after_release_40us, droop_after_release_40us_ss_70c
      - met, 148.8 mV (run K4)
+   * - D10
+     - Parts of six N actives in the amplifier's tail row lay up to 23.61 um from a substrate tie,
+       against the 20 um of latch-up rule LU.b; the kit's deck, which flags an active only where
+       none of it comes within 20 um, passed.
+     - breaks a rule of the kit
+     - a GND tap beside each N device of that row
+     - ``layout/tie_reach.py`` in ``make layout``: every part of every active, LU.a and LU.b
+     - met, 19.83 um at worst (run L)
 
 Review of the modes work order (P1 to P5)
 -----------------------------------------

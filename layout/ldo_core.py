@@ -496,6 +496,9 @@ row("ea_mirror", EA_MIRROR, ["VIN", "V2", "ea.mirror", "ea.diode_1", "ea.source_
 # The output limiter's mirror and first stage sit at the edge of their VIN well beside its pair and
 # small N devices, so that trip, tref and tripn stay short: their wiring sets how fast the limiter
 # lets go. XAW and the copy of the pass device sit under V1's lane, so that V1 and V2BUF stay short.
+# XCG's 14 um fingers set this row's channel about 19 um above the active of its short N devices, so
+# a GND tap stands beside each N device: every part of each N active stays within 20 um of a
+# substrate tie (rule LU.b): 19.83 um at worst, at Xtrip_clamp, as layout/tie_reach.py measures it.
 EA_TAIL = [
     ("ptap1", "GND"),
     ("XCG", "nmosHV", 28, 2, 2, "V2", "cb.cggate", "cb.x"),
@@ -518,10 +521,13 @@ EA_TAIL = [
     ("Xtrip_clamp", "nmosHV", 0.5, 10, 1, "VIN", "VIN", "ea.trip"),
     ("ptap1", "GND"),
     ("Xinv_n", "nmosHV", 0.5, 8, 1, "ea.tripb", "ea.tripn", "GND"),
+    ("ptap1", "GND"),
     ("Xstage_n", "nmosHV", 8, 4, 2, "ea.tripn", "NBIAS", "GND"),
     ("ptap1", "GND"),
     ("Xtrip_det", "nmosHV", 6, 4, 2, "ea.trip", "FB", "ea.ttail"),
+    ("ptap1", "GND"),
     ("Xtrip_ref", "nmosHV", 12, 4, 2, "ea.tref", "VREF", "ea.ttail"),
+    ("ptap1", "GND"),
     ("Xtrip_tail", "nmosHV", 4, 4, 1, "ea.ttail", "ea.tail_gate", "GND"),
     ("ptap1", "GND"),
     ("gap", 3.0),
@@ -534,11 +540,15 @@ EA_TAIL = [
     ("gap", 3.0),
     ("ptap1", "GND"),
     ("Xtail", "nmosHV", 2.65, 4, 1, "ea.tail", "ea.tail_gate", "GND"),
+    ("ptap1", "GND"),
     ("Xkick_n", "nmosHV", 1, 4, 1, "ea.kick_p", "ea.tail_gate", "GND"),
+    ("ptap1", "GND"),
     ("Xkick_tail", "nmosHV", 2, 4, 1, "ea.ktail", "ea.tail_gate", "GND"),
     ("ptap1", "GND"),
     ("Xkick_dio", "nmosHV", 0.5, 0.5, 1, "kick", "kick", "GND"),
+    ("ptap1", "GND"),
     ("Xkick_det", "nmosHV", 32, 0.5, 8, "kick", "FB", "ea.ktail"),
+    ("ptap1", "GND"),
     ("Xkick_ref", "nmosHV", 1, 0.5, 1, "ea.kdrain", "VREF", "ea.ktail"),
     ("Xkick_cas", "nmosHV", 2, 1, 1, "VIN", "ea.kick_p", "ea.kdrain"),
     ("ptap1", "GND"),

@@ -44,8 +44,10 @@ described in `doc/model.rst`.
 
 From run K3 in `doc/design_notes.rst` (section Runs of the revised core): `signoff run
 signoff/ldo_core.toml` and `signoff run signoff/skoldo.toml` whole, 2026-12-25, with the redrawn
-output limiter and the divider's lower plate at 0.34 pF. Every transistor figure is **extracted**: the drawn core (`layout/ldo_core.py`,
-capacitance only) inside the schematic of the bias core, the divider and the output capacitor, which
+output limiter and the divider's lower plate at 0.34 pF. Run K6 (2026-12-26), on the layout as it
+is now, with a substrate tap beside each N device of the amplifier's tail row for the latch-up
+rule, gave every figure of the table the same at the precision shown. Every transistor figure is
+**extracted**: the drawn core (`layout/ldo_core.py`, capacitance only) inside the schematic of the bias core, the divider and the output capacitor, which
 are not drawn; signoff's table calls this "on the schematic" for that reason. The model's rows are
 marked **model**. Corners: tt (1.8 V, 27 C), ss_cold (ss, 1.5 V, 0 C, wcs), ff_hot (ff, 2.2 V, 70 C,
 bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
@@ -108,16 +110,16 @@ and the power-down mode that comes next are planned in `doc/modes_plan.rst`.
 
 The project needs the machine's `signoff` command (the project's sign-off; read `signoff help`),
 ngspice 45, KLayout and the IHP SG13G2 kit under `PDK_ROOT`. Python 3.11 with numpy and scipy runs
-the model, pytest runs the tests, and matplotlib draws the datasheet's curves. On a fresh machine,
-install the Python packages first:
+the model, KLayout's Python module measures the layout's latch-up reach, pytest runs the tests,
+and matplotlib draws the datasheet's curves. On a fresh machine, install the Python packages first:
 
-    python3 -m pip install pytest numpy scipy matplotlib
+    python3 -m pip install pytest numpy scipy klayout matplotlib
 
 `.ci/run` is the test command: it installs what the project uses (matplotlib aside) and runs `make
 test`. The targets:
 
     make sim     # the function bench at tt with its 30 mismatch samples (about a minute on 8 cores)
-    make layout  # build/gds/ldo_core.gds from layout/ldo_core.py
+    make layout  # build/gds/ldo_core.gds from layout/ldo_core.py, and its latch-up reach
     make extract # build/sim/ldo_core.spice, the extracted core as the benches simulate it
     make test    # the layout, the tests, `signoff run` whole on each configuration in signoff/, and signoff/pending
 
@@ -145,8 +147,12 @@ test`. The targets:
   which writes the extracted core that the benches simulate (`make extract`,
   `build/sim/ldo_core.spice`): signoff's extraction less its 68 shorted dummies, with its parallel
   fingers merged, because ngspice's operating point failed on the netlist as extracted (design
-  notes, failures 41 and 44); and `plot.py`, which draws `doc/ldo_core_layout.png`.
-- `tests/`: pytest checks on the project's files, on `layout/sim_netlist.py` and on the model;
+  notes, failures 41 and 44); `tie_reach.py`, which `make layout` runs: how far each part of an
+  active lies from its tie, against the latch-up rules' 20 um (LU.a, LU.b), since signoff's drc
+  judges those rules only for an active as a whole; and `plot.py`, which draws
+  `doc/ldo_core_layout.png`.
+- `tests/`: pytest checks on the project's files, on `layout/sim_netlist.py`, on
+  `layout/tie_reach.py` and on the model;
   `tests/faults/` holds the planted circuit and layout faults, `tests/cases/` the inputs that the
   tests feed them.
 - `doc/`: `datasheet.rst`, `model.rst`, `design_review.rst` (review faults and how each is
