@@ -25,6 +25,11 @@ steps (failure 81); extracted, and model for the model's rows. Verdicts: ldo_cor
 cores), 29 of 31 spec items met, event_peak and event_error open, all three planted faults caught. Every figure
 of the README's table came out as in runs K3 and K4 at the precision shown there.
 
+Run J5: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-26 (19 min 34 s on 8 cores), on
+commit 3592896, run K6's code; extracted, and model for the model's rows. ``make layout`` gave
+run L's reach (LU.b 19.83 um, LU.a 17.98 um). Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF
+OPEN, 29 of 31 spec items met, the two event rows open, all three faults caught; 114 tests passed.
+
 Run K5: the same, 2026-12-26, on run L's layout with the latch node sets of failure 81's first
 attempt. Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF OPEN (about 19 min on 8 cores), 29 of 31
 spec items met, event_peak and event_error open, all three planted faults caught; the held
