@@ -30,6 +30,12 @@ commit 3592896, run K6's code; extracted, and model for the model's rows. ``make
 run L's reach (LU.b 19.83 um, LU.a 17.98 um). Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF
 OPEN, 29 of 31 spec items met, the two event rows open, all three faults caught; 114 tests passed.
 
+Run H6: the start-up bench at the four crossings again, ``signoff sim signoff/extra/crossings.toml
+startup --corner ss_hot,ff_cold,ss_bcs,ff_wcs --samples 0``, 2026-12-26, on run K6's code;
+extracted. Every run gave a value and every start-up row is met, with run H4's figures: error 1.40%
+ramped and 2.27% held at worst (ss_bcs, 2.2 V), peak 1.313 V (ss_bcs, 1.5 V), and 4.79% held at ff,
+wcs passives, 0 C, 1.5 V.
+
 Run K5: the same, 2026-12-26, on run L's layout with the latch node sets of failure 81's first
 attempt. Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF OPEN (about 19 min on 8 cores), 29 of 31
 spec items met, event_peak and event_error open, all three planted faults caught; the held
