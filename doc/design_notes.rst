@@ -36,7 +36,7 @@ extracted. Every run gave a value and every start-up row is met, with run H4's f
 ramped and 2.27% held at worst (ss_bcs, 2.2 V), peak 1.313 V (ss_bcs, 1.5 V), and 4.79% held at ff,
 wcs passives, 0 C, 1.5 V.
 
-Run K5: the same, 2026-12-26, on run L's layout with the latch node sets of failure 81's first
+Run K5: as run K6, 2026-12-26, on run L's layout with the latch node sets of failure 81's first
 attempt. Verdicts: ldo_core SIGNOFF PASS; skoldo SIGNOFF OPEN (about 19 min on 8 cores), 29 of 31
 spec items met, event_peak and event_error open, all three planted faults caught; the held
 start-up at tt, 2.2 V began from another state (failure 81), so its code was not kept.
