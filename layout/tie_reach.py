@@ -54,8 +54,9 @@ def worst_reach(groups, span):
     if unreached(groups, 0).is_empty():
         return 0, None
     low, high = 0, span
-    if not unreached(groups, high).is_empty():
-        return None, unreached(groups, high).bbox()
+    beyond = unreached(groups, high)
+    if not beyond.is_empty():
+        return None, beyond.bbox()
     while high - low > STEP:
         middle = (low + high) // 2
         if unreached(groups, middle).is_empty():
@@ -89,9 +90,10 @@ def layers(path):
 def measure(path):
     """{rule: (worst reach in um or None, far place (x, y) in um or None)} for LU.a and LU.b."""
     dbu, activ, psd, nwell = layers(path)
-    n_parts = (activ - psd) - nwell
-    substrate_ties = (activ & psd) - nwell
-    p_parts = (activ & psd) & nwell
+    n_type, p_type = activ - psd, activ & psd
+    n_parts = n_type - nwell
+    substrate_ties = p_type - nwell
+    p_parts = p_type & nwell
     if n_parts.is_empty():
         raise Unreadable(f"{path}: no N+ active outside an n-well (layers {ACTIV}, {PSD}, {NWELL})")
     if p_parts.is_empty():
@@ -100,7 +102,7 @@ def measure(path):
     well_groups = []
     for well in nwell.each():
         room = db.Region(well)
-        well_groups.append((p_parts & room, ((activ - psd) & room), room))
+        well_groups.append((p_parts & room, n_type & room, room))
     box = activ.bbox()
     span = int(math.hypot(box.width(), box.height())) + 1
     results = {}
