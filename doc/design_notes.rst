@@ -22,8 +22,14 @@ Run K6: ``signoff run signoff/ldo_core.toml`` and ``signoff run signoff/skoldo.t
 signoff``), 2026-12-26, on run L's layout with the held start-up's transient fallback at 50 ns
 steps (failure 81); extracted, and model for the model's rows. Verdicts: ldo_core SIGNOFF PASS
 (drc, lvs, pex, psrr 26.85 dB and the planted layout fault); skoldo SIGNOFF OPEN (18 min on 8
-cores), 29 of 31 spec items met, event_peak and event_error open, all three planted faults caught. Every figure
-of the README's table came out as in runs K3 and K4 at the precision shown there.
+cores), 29 of 31 spec items met, event_peak and event_error open, all three planted faults
+caught. Every figure of the README's table came out as in runs K3 and K4 at the precision shown
+there.
+
+Run J6: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-26 (20 min 54 s on 8 cores), on
+commit 00b46b4, run K6's circuit and benches with ``layout/tie_reach.py`` computing each layer
+combination once; as run J5: the same reach, ldo_core SIGNOFF PASS, skoldo SIGNOFF OPEN with 29 of
+31 spec items met and the two event rows open, all three faults caught; 114 tests passed.
 
 Run J5: ``.ci/run`` on a clean clone with an empty HOME, 2026-12-26 (19 min 34 s on 8 cores), on
 commit 3592896, run K6's code; extracted, and model for the model's rows. ``make layout`` gave

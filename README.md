@@ -88,7 +88,7 @@ bcs); rows marked "both inputs" run at 1.5 and 2.2 V at each corner.
 | model_psrr, model against transistors, PSRR at 1 MHz, 60 uA | at most 3 dB | 1.38 dB (model) | ff_hot | met |
 | model_psrr_db (own row), the model's PSRR at 1 MHz, 60 uA | at least 25 dB | 27.74 dB (model) | ss_cold | met |
 
-The verdicts of run J5 (`.ci/run` on a clean clone, run K6's code) are SIGNOFF PASS for ldo_core and SIGNOFF OPEN for skoldo: the supply-event rows
+The verdicts of run J6 (`.ci/run` on a clean clone, run K6's circuit and benches) are SIGNOFF PASS for ldo_core and SIGNOFF OPEN for skoldo: the supply-event rows
 are missed and stand in `signoff/pending` with their best figures, causes and attempts. Only
 SIGNOFF PASS is signed off. The two stretch rows are printed as missed and gate nothing. The
 recorded sweep of supply dips (`make sweep`, run X3) and what it misses are in the design notes.
@@ -100,8 +100,8 @@ crossings of the specification's ranges, the start-up at all four and the droop 
 on this circuit (runs H4 and H5), and every row there is met; the others were last run before the
 restart circuitry (run H). The start-up rows also run at tt, 0 C in CI. Under mismatch the start-up
 misses 5 % or 1.32 V in some samples at ss_cold, at tt, 0 C and at tt, 27 C (run M3); this stands
-in `signoff/pending` too. The whole `.ci/run` took 19.6 minutes on 8 cores on a clean clone with an
-empty HOME (run J5). The floorplan and its matching are in `doc/core_layout.rst`; the restarts
+in `signoff/pending` too. The whole `.ci/run` took 20.9 minutes on 8 cores on a clean clone with an
+empty HOME (run J6). The floorplan and its matching are in `doc/core_layout.rst`; the restarts
 and the power-down mode that comes next are planned in `doc/modes_plan.rst`.
 
 ![ldo_core layout](doc/ldo_core_layout.png)
